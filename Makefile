@@ -1,0 +1,104 @@
+# zamtune builds and checks
+
+PDK_ROOT ?= /opt/pdk
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+
+IVERILOG ?= iverilog
+YOSYS ?= yosys
+
+RTL := rtl/wake_sequencer.sv
+OUT := build/rtl
+
+.PHONY: all cosim synth setup pytest main signoff test clean
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+all: cosim synth
+
+# Install the Python packages that the measurements and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+
+# Run the measurement tests
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+# Run the whole circuit at typical and print its figures
+main: setup all
+	signoff sim signoff/zamtune.toml main --corner tt
+
+# Run every sign-off configuration
+signoff: all
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Build from source, then the tests and the sign-off
+test: all pytest signoff
+
+cosim: $(OUT)/wake_sequencer.vvp
+
+synth: $(OUT)/wake_sequencer.sp
+
+# Compile for d_cosim
+$(OUT)/wake_sequencer.vvp: $(RTL)
+	@mkdir -p $(OUT)
+	@echo "iverilog: $@"
+	@$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# Map onto kit cells
+$(OUT)/wake_sequencer_gates.v: $(RTL) $(LIBERTY)
+	@mkdir -p $(OUT)
+	@echo "yosys: synthesis onto $(notdir $(LIBERTY))"
+	@$(YOSYS) -q -l $(OUT)/synth.log -p "read_liberty -lib $(LIBERTY); \
+	  read_slang $(RTL); \
+	  synth -top wake_sequencer -flatten; \
+	  dfflibmap -liberty $(LIBERTY); \
+	  abc -liberty $(LIBERTY); \
+	  opt_clean -purge; \
+	  insbuf -buf sg13g2_buf_1 A X; \
+	  check -assert; \
+	  stat -liberty $(LIBERTY); \
+	  write_verilog -noattr $@"
+
+# List kit cell pins in SPICE order
+# The stubs leave out VDD and VSS, which every kit cell has last, and which are appended below.
+$(OUT)/cell_stubs.v: $(CELL_SPICE)
+	@mkdir -p $(OUT)
+	@echo "awk: pin order of kit cells"
+	@awk 'tolower($$1) == ".subckt" { \
+	  pins = ""; \
+	  for (i = 3; i <= NF - 2; i++) pins = pins (pins == "" ? "" : ", ") $$i; \
+	  printf "(* blackbox *) module %s(%s);\n", $$2, pins; \
+	  for (i = 3; i <= NF - 2; i++) printf "  inout %s;\n", $$i; \
+	  print "endmodule" }' $< > $@
+
+# Write the gate netlist as a subcircuit
+# Bus bits become wc0 to wc5, other bits name_N, and the pin list is replaced by the fixed one
+# of the SPICE views.
+$(OUT)/wake_sequencer.sp: $(OUT)/wake_sequencer_gates.v $(OUT)/cell_stubs.v
+	@echo "yosys: SPICE netlist $@"
+	@$(YOSYS) -q -p "read_verilog -lib $(OUT)/cell_stubs.v; \
+	  read_verilog $(OUT)/wake_sequencer_gates.v; \
+	  write_spice -neg vss -pos vdd -nc_prefix unconnected $(OUT)/wake_sequencer_raw.sp"
+	@grep -q '^\.SUBCKT wake_sequencer clk en wake_count\.0 wake_count\.1 wake_count\.2 wake_count\.3 wake_count\.4 wake_count\.5 bias_en hold ready chop$$' \
+	  $(OUT)/wake_sequencer_raw.sp || { echo "error: the RTL ports changed"; exit 1; }
+	@sed -e 's/wake_count\.\([0-5]\)/wc\1/g' \
+	  -e 's/^\.SUBCKT wake_sequencer .*/.subckt wake_sequencer vdd vss clk en wc0 wc1 wc2 wc3 wc4 wc5 bias_en hold chop ready/' \
+	  -e 's/^\.ENDS .*/.ends wake_sequencer/' \
+	  -e 's/^X\([0-9]*\) \(.*\) \(sg13g2_[a-z0-9_]*\)$$/x\1 \2 vdd vss \3/' \
+	  -e '/^x/s/\([a-z_]\)\.\([0-9]\)/\1_\2/g' \
+	  -e '/^\*\*\*\*/d' -e '/end of SPICE netlist/d' \
+	  -e '1s/.*/* Wake-up sequencer, kit cells from synthesis/' \
+	  $(OUT)/wake_sequencer_raw.sp > $@
+	@if grep -q '^V\|unconnected' $@; then echo "error: $@ has a jumper or an open pin"; exit 1; fi
+	@echo "cells: $$(grep -c '^x' $@)"
+
+# Leave the sign-off runs alone
+clean:
+	rm -rf $(OUT)

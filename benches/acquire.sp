@@ -1,0 +1,54 @@
+Tuning loop acquisition from an empty hold
+.include ip/tuning.sp
+
+* Supply and bias
+vdd vdd 0 {vdd}
+iref vdd ibias pwl(0 0 0.1u 0 0.102u 10u)
+ven enable 0 pwl(0 0 0.1u 0 0.102u {vdd})
+xbufen bias_en enable vdd 0 sg13g2_buf_1
+xbias vdd 0 ibias bias_en vcm vbn vbp vbc vbo vdp vdn vsp vsn act actb bias_gen
+
+* Clock and phases
+vclk clksource 0 pulse(0 {vdd} 0 2n 2n 123n 250n)
+rclk clksource clkpin 1k
+xbufclk clk clkpin vdd 0 sg13g2_buf_1
+xphase vdd 0 clk ph1 ph1b ph2 ph2b phase_gen
+
+* Chop and hold
+* Edges sit 1 ns after a rising clock edge, where the sequencer's flip-flops would move them.
+* Chop toggles every eight cycles.
+vchop chopsource 0 pulse(0 {vdd} 1n 2n 2n 1998n 4u)
+xbufchop chop chopsource vdd 0 sg13g2_buf_1
+xinvchop chopb chop vdd 0 sg13g2_inv_1
+vhold holdsource 0 dc 0
+xbufhold hold holdsource vdd 0 sg13g2_buf_1
+xinvhold holdb hold vdd 0 sg13g2_inv_1
+
+* Tuning loop
+xtuning vdd 0 vc vc_int vcm vbn vbp vbc vbo vdp vdn vsp vsn ph1 ph1b ph2 ph2b hold holdb chop chopb act actb tuning
+
+* Ladder load on vc
+* The gates of the 30-device triode stacks in the eight ladder units, about 150 fF per unit.
+cladder vc 0 1.2p
+
+* Empty hold
+* Zero charge on Cint: the summing node, the integrator output and the filter all start together.
+.ic v(xtuning.x)=0.64 v(vc_int)=0.64 v(vc)=0.64
+
+.options method=gear reltol=3e-4
+.control
+save vc vc_int vcm xtuning.x
+tran 10n 100u
+
+* Acquisition
+meas tran vc_at_80us find v(vc) at=80u
+meas tran vc_final avg v(vc) from=92u to=100u
+meas tran vc_ripple pp v(vc) from=96u to=100u
+meas tran vc_int_ripple pp v(vc_int) from=96u to=100u
+let vc_error_pct = abs(vc_at_80us - vc_final)/vc_final*100
+let vc_ripple_mv = vc_ripple*1000
+let vc_int_ripple_mv = vc_int_ripple*1000
+
+print vc_final vc_error_pct vc_ripple_mv vc_int_ripple_mv
+.endc
+.end

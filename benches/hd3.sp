@@ -1,0 +1,56 @@
+zamtune third harmonic of the whole circuit
+
+* Supply
+vdd vdd 0 {vdd}
+
+* Enable at 1 us, reference current switched with it
+venable enable_source 0 pwl(0 0 1u 0 1.002u {vdd})
+renable enable_source en 1k
+iref vdd ibias pwl(0 0 1u 0 1.002u 10u)
+
+* Clock, 4 MHz with 2 ns edges
+vclock clock_source 0 pulse(0 {vdd} 10n 2n 2n 123n 250n)
+rclock clock_source clk 1k
+
+* Wake count of 8
+vcounthigh count_high 0 dc {vdd}
+vcountlow count_low 0 dc 0
+rcount0 count_low wc0 1k
+rcount1 count_low wc1 1k
+rcount2 count_low wc2 1k
+rcount3 count_high wc3 1k
+rcount4 count_low wc4 1k
+rcount5 count_low wc5 1k
+
+* Full-scale tone, 200 mVpp differential at 100 kHz, around the IP's vcm
+vtone tone 0 sin(0 0.1 100k)
+edrivep drivep vcm tone 0 0.5
+edriven driven vcm tone 0 -0.5
+rinp drivep inp 1k
+rinn driven inn 1k
+
+* Whole circuit
+.include ip/ladder.sp
+.include ip/tuning.sp
+.include ip/zamtune.sp
+.include ip/wake_sequencer_cosim.sp
+xdut vdd 0 inp inn outp outn vcm ibias clk en wc0 wc1 wc2 wc3 wc4 wc5 ready zamtune
+cloadp outp 0 200f
+cloadn outn 0 200f
+cready ready 0 50f
+
+* Empty hold: no charge on Cint
+.ic v(xdut.vc_int)=0.6 v(xdut.xtuning.x)=0.6
+
+.options reltol=3e-4
+
+.control
+save inp inn outp outn ready xdut.vc_int xdut.vc
+set xtrtol=7
+tran 10n 45u
+meas tran vc_final avg v(xdut.vc) from=35u to=45u
+set wr_singlescale
+set wr_vecnames
+wrdata hd3.txt v(inp) v(inn) v(outp) v(outn)
+.endc
+.end

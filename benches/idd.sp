@@ -1,0 +1,66 @@
+Supply current, active and power-down
+.param vdd=1.2
+.param tdown=6u
+
+* Supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* Enable, then power-down at tdown
+* Each input has 1 kOhm of source and 1 pF of pin.
+ven ensrc 0 pwl(0 0 0.1u 0 0.102u {vdd} {tdown} {vdd} {tdown+2n} 0)
+ren ensrc en 1k
+cen en 0 1p
+
+* Reference current from the supply, switched with en
+iib vdd ibias pwl(0 0 0.1u 0 0.102u 10u {tdown} 10u {tdown+2n} 0)
+
+* Clock keeps running through power-down
+vclk clksrc 0 pulse(0 {vdd} 10n 2n 2n 123n 250n)
+rclk clksrc clk 1k
+cclk clk 0 1p
+
+* Count pins at the minimum wait
+vwc wcsrc 0 0
+rwc0 wcsrc wc0 1k
+rwc1 wcsrc wc1 1k
+rwc2 wcsrc wc2 1k
+rwc3 wcsrc wc3 1k
+rwc4 wcsrc wc4 1k
+rwc5 wcsrc wc5 1k
+
+* Inputs at the common mode
+vin insrc 0 0.64
+rinp insrc inp 1k
+rinn insrc inn 1k
+
+* Whole circuit with the synthesised sequencer
+.include ../ip/ladder.sp
+.include ../ip/tuning.sp
+.include ../ip/zamtune.sp
+.include $ROOT/build/rtl/wake_sequencer.sp
+xdut vdd vss inp inn outp outn vcm ibias clk en wc0 wc1 wc2 wc3 wc4 wc5 ready zamtune
+
+* Output loads
+coutp outp 0 200f
+coutn outn 0 200f
+cready ready 0 200f
+
+.options method=gear reltol=1e-4
+.control
+save vdd#branch ready vcm
+tran 20n 10u
+
+* Average over whole clock periods
+meas tran iactive avg vdd#branch from=4u to=6u
+meas tran idown avg vdd#branch from=9u to=10u
+let active_ua = abs(iactive)*1e6
+let powerdown_ua = abs(idown)*1e6
+echo "active_ua = $&active_ua"
+echo "powerdown_ua = $&powerdown_ua"
+
+* Check that the circuit woke
+meas tran vcm_v avg v(vcm) from=4u to=6u
+meas tran tready when v(ready)=0.6 rise=1
+.endc
+.end

@@ -1,0 +1,131 @@
+Design failures
+===============
+
+Each entry is a failure met while the circuits were designed, with its cause and the fix
+that went in. Figures are from schematic simulations at the corner named.
+
+gm cell
+-------
+
+Gm times Rout far below 150
+   Without a cascode on the input devices, Gm·Rout came out near gm·ro/2, about 10 to 16,
+   and cascoded PMOS loads alone could not lift it. An NMOS cascode with its gate on vcm
+   was added above each input device. The gm bench now gives 185 to 364 over the five
+   corners.
+
+Split tails shunting the degeneration
+   The output resistance of the two tails (200 to 400 kOhm) sat across the degeneration and
+   lowered it by about 20%. The rppd value was raised to allow for it.
+
+Triode device conducting at vc = vcm
+   A single triode device had the same Vgs as the input pair when vc equalled vcm, so Gm at
+   vcm was above 0.7 of nominal. It was replaced by a series stack of thirty short devices,
+   which keeps the higher short-channel threshold, and Gm at vcm is now 6.4 to 7.5 uS.
+
+PMOS loads in triode from the model bin
+   sg13_lv_pmos fingers wider than 10 um fall into a model bin with a threshold of 0.45 to
+   0.52 V instead of 0.35 V, which pushed the loads into triode. Every PMOS finger is now
+   10 um wide or less.
+
+Common-mode loop oscillating
+   Long (L = 4 um) CMFB injectors put a pole near 2.4 MHz, and the ladder's common mode swung
+   from 0.42 to 0.99 V, seen first as -39 dBc of HD3. The CMFB diode and injectors were made
+   short (L = 1 um), the PMOS cascode short, and grounded common-mode capacitors were added
+   on node 1 and the inductor node.
+
+Excess phase raising the ripple
+   The delay of the cascodes and the triode stack gave about 0.9 degrees of lag at 1 MHz and
+   0.7 dB of ripple. A 50 fF capacitor across the degeneration restores the phase, and the
+   ripple of the ladder alone is 0.49 dB at tt.
+
+Sense-pair offset as distortion
+   A DIBL offset of about 17 mV in the CMFB sense pair, whose drains sat at different
+   voltages, combined with the dependence of Gm on the input common mode, put a ripple at
+   twice the signal frequency on the ladder nodes and gave -42 dBc of HD3. A dummy diode
+   now sets the sense drains equal, and HD3 of the ladder alone is -71 dBc at tt.
+
+Bias, clock phases and sequencer
+--------------------------------
+
+Phase gap too short
+   One dlygate4sd1 cell in each leg of the phase generator gave a gap of only 0.39 ns. Four
+   dlygate4sd3 cells in each leg give 1.70 ns at tt, 1.16 ns at ff_cold and 2.65 ns at
+   ss_hot.
+
+vcm moving with its load
+   The first vcm buffer drove its output from one side of its pair only, with 8.9 kOhm of
+   output resistance and a -12 mV offset, so the SC resistor's 2.5 uA moved vcm by 22 mV.
+   Driving the output from both halves of the pair, through a PMOS and an NMOS mirror, gives
+   2.7 kOhm and -5 mV.
+
+Sampling error at the string ends
+   With 12 kOhm units, 6 uA and 8 pF across vsp and vsn, the 4 dV that the SC resistor
+   sampled was 13.7% below four times the mean dV, because the ph1 charge from vsp into vcm
+   was not held by a capacitor across the string. vsp is now decoupled to vcm and vsn to vss
+   with 10 pF each, with 40 kOhm units at 4 uA, and the error is -0.97% at tt.
+
+vcm window off centre
+   vcm ran from 0.628 to 0.671 V over the corners. The reference divider was cut by 3%, and
+   vcm now runs from 0.618 to 0.663 V.
+
+Time step too small at the enable edge
+   The idd bench stopped at the falling edge of en. With 1 pF of pin capacitance on en and
+   clk in the bench it runs through. The cause was not isolated.
+
+Time step too small when the biases start already on
+   The ac bench stopped at a clock edge near 1.25 us ("timestep too small", node ibias) when
+   ibias and bias_en were on from the operating point. Starting from power-down, with ibias
+   and bias_en ramped on at 0.1 us, as the chip starts, it runs through.
+
+Tuning loop and hold
+--------------------
+
+Integrator too slow for the packets
+   At 10 uA the Miller OTA left x 4 to 9 mV above vcm at the end of ph2, a Gm error of 1 to
+   2.7%. The dip of about -100 mV after each packet rang out slowly, and x ramps at
+   125 mV/us rather than 62.5 mV/us, because it receives twice one output's current. The OTA
+   now runs at 24 uA with a zero resistor, for a crossover near 9 MHz, and the residual error
+   in an exploration run with ideal sources was about 0.3% at tt.
+
+SC top plate taking charge from x
+   With the top plate switched between vsn and x, its parasitic capacitance took charge from
+   x and gave +1 to 2% of error. The top plate now moves only between vcm and x, which sit at
+   the same voltage, and the error is -0.1 to +0.15% at every corner.
+
+Mid-rail switches too resistive at ss_cold
+   At 1.08 V and ss_cold an L = 0.13 um transmission gate is about 100 kOhm at 0.64 V, and
+   each transfer fell 10 to 15% short. The switches use L = 0.5 um with 4 um NMOS and 8 um
+   PMOS.
+
+PMOS leakage into x
+   A 12 um PMOS on x leaked 250 pA at ff_hot, against the 100 pA that the hold allows. The
+   kit's junction leakage is about 20 pA per um of width, linear in reverse bias. The inner
+   PMOS was cut to 2 um and the NMOS widened to 12 um, and the leakage into x in power-down is
+   41 pA at ff, 1.32 V and 105 C (a plain ngspice deck with x forced to 0.64 V).
+
+Wide single fingers
+   A single-finger 32 um PMOS gave a different Vsg from 8 fingers of 4 um at the same
+   current density. Wide devices are split into fingers of 4 um or less.
+
+Integrator bench thrown off by leakage
+   A 10 GOhm resistor with a current source, used to set the DC point of the open loop, was
+   thrown off by picoampere leakage. A bench transconductor behind a 0.16 uHz low-pass sets it
+   instead.
+
+Time step too small in the acquisition run
+   With reltol = 1e-3 the acquisition run stopped with "timestep too small" a little over
+   1 ns after a clock edge, in this deck and in the ac deck. The tuning-loop benches run with
+   gear and reltol = 3e-4, which went through.
+
+Whole-circuit runs too slow for CI
+   A first main run with the XSPICE sequencer took over an hour for 100 us, because ngspice
+   lowers trtol to 1 whenever an XSPICE device is present. The whole-circuit benches set
+   xtrtol = 7, which restores the default time-step control, and run with reltol = 1e-3.
+   Four microseconds of the main deck then took 61 s instead of 202 s.
+
+Predicted lock start biased by the operating point
+   A DC sweep of a spare replica was planned to predict the locked vc, so that locks start
+   close to it. At the DC operating point the SC resistor is at rest, the reference string
+   carries no switched load, and vcm sits near 0.55 V instead of 0.64 V, so the sweep
+   predicted 0.90 V against a locked 0.78 V. The locks start from an empty hold instead,
+   which takes about 15 us at tt.

@@ -1,0 +1,109 @@
+* Bias and reference generator
+.subckt bias_gen vdd vss ibias bias_en vcm vbn vbp vbc vbo vdp vdn vsp vsn act actb
+
+* Delay the shutdown
+* act rises with bias_en but falls four slow delay cells after it, so the hold is raised before
+* any bias collapses.
+xdelay1 enable1 bias_en vdd vss sg13g2_dlygate4sd3_1
+xdelay2 enable2 enable1 vdd vss sg13g2_dlygate4sd3_1
+xdelay3 enable3 enable2 vdd vss sg13g2_dlygate4sd3_1
+xdelay4 enable4 enable3 vdd vss sg13g2_dlygate4sd3_1
+xactb actb bias_en enable4 vdd vss sg13g2_nor2_1
+xact act actb vdd vss sg13g2_inv_1
+
+* Input reference
+xmref ibias ibias vss vss sg13_lv_nmos w=1u l=4u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA per 1u/4u unit, Vov near 0.1 V for matching
+xmrefoff ibias actb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds ibias and every NMOS mirror gate at vss in power-down
+
+* PMOS mirror reference
+xmbsink pbias ibias vss vss sg13_lv_nmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA
+xmbref pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA per 2u/4u unit
+xmboff pbias act vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; turns every PMOS source off in power-down
+
+* Common-mode target
+* The target is 0.27 vdd plus 2 uA into 152k. The slow corners pair low vdd with high rppd and the
+* fast corners the reverse, so the two terms cancel there.
+xmtop divtop actb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a few kilohms on, under 1% of the 572k leg
+xrtop divtop vref vss rppd w=0.5u l=1111u ; 572k
+xrbottom vref vss vss rppd w=0.5u l=404u ; 208k
+xmvref vref pbias vdd vdd sg13_lv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA
+xcref vref vss cap_cmim w=26u l=26u ; 1 pF, 1 MHz pole against vdd noise
+
+* vcm buffer input stage
+* Each load is a diode beside a 0.75 uA source, so the diode carries a quarter of the branch and
+* the output mirrors gain four.
+xmpairref stagea vref tail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; low Vth at long L leaves tail headroom at ss_cold
+xmpairfb stageb vcm tail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail tail ibias vss vss sg13_lv_nmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA
+xmloada stagea stagea vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; short, to keep the stagea pole above 20 MHz
+xmloadb stageb stageb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsourcea stagea pbias vdd vdd sg13_lv_pmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 0.75 uA
+xmsourceb stageb pbias vdd vdd sg13_lv_pmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* vcm buffer output stage
+* One half of the pair drives the PMOS output and the other the NMOS one, so vcm sinks as well as
+* it sources. The load capacitance sets the dominant pole.
+xmout vcm stagea vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 16 times the load diode, 4 uA
+xmturn turn stageb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA
+xmturnref turn turn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsink vcm turn vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4 uA
+xmoutoff stagea act vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmturnoff stageb act vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsinkoff turn actb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; both output devices firmly off in power-down, so vcm floats
+
+* vcm decoupling
+xcvcm vcm vss cap_cmim w=58u l=58u ; 5 pF, the gm cell cascode gates add about 30 pF more
+
+* Reference string
+* Eight matched 40k units keep vsp - vsn at exactly 4 (vdp - vdn) whatever the switched load draws.
+* Each end recharges through 160k into 10 pF, slow against the clock, so it ramps almost linearly
+* and the value that the SC resistor samples stays near the mean that the replica sees at the taps.
+* The residue is a fixed ratio error of about -1% in the sampled 4 dV at tt.
+xmstrtop vsp pbias vdd vdd sg13_lv_pmos w=2u l=4u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 4 uA, about 103 mV of dV under the switched load
+xru1 vsp sp1 vss rppd w=0.5u l=78u
+xru2 sp1 sp2 vss rppd w=0.5u l=78u
+xru3 sp2 vdp vss rppd w=0.5u l=78u
+xru4 vdp vcm vss rppd w=0.5u l=78u
+xru5 vcm vdn vss rppd w=0.5u l=78u
+xru6 vdn sn2 vss rppd w=0.5u l=78u
+xru7 sn2 sn1 vss rppd w=0.5u l=78u
+xru8 sn1 vsn vss rppd w=0.5u l=78u
+xmstrbot vsn ibias vss vss sg13_lv_nmos w=1u l=4u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 uA
+
+* String end decoupling
+* The SC resistor takes its ph1 charge from vsp into vcm and gives its ph2 charge to vsn, so vsp is
+* decoupled to vcm and vsn to vss, and neither packet lands on the vcm buffer.
+xcendp vsp vcm cap_cmim w=81.6u l=81.6u ; 10 pF
+xcendn vsn vss cap_cmim w=81.6u l=81.6u ; 10 pF
+
+* Gm cell references
+* Each is the diode that the gm cell bias notes ask for, fed from a matched mirror.
+xmnsource vbn pbias vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 uA
+xmnref vbn vbn vss vss sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmnoff vbn actb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpsink vbp ibias vss vss sg13_lv_nmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 2.5 uA
+xmpref vbp vbp vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpoff vbp act vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcsink vbc ibias vss vss sg13_lv_nmos w=1.25u l=4u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; 1.25 uA
+xmcref vbc vbc vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; the gm cell reference for vbc
+xmcoff vbc act vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Miller OTA reference
+xmosource vbo pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA
+xmoref vbo vbo vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmooff vbo actb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Wire and bottom-plate loads
+xcp1 vcm vss cparasitic c=1p
+xcp2 vsp vss cparasitic c=20f
+xcp3 vsn vss cparasitic c=20f
+xcp4 vref vss cparasitic c=5f
+xcp5 pbias vss cparasitic c=5f
+xcp6 stagea vss cparasitic c=3f
+xcp7 stageb vss cparasitic c=3f
+xcp8 tail vss cparasitic c=3f
+xcp12 turn vss cparasitic c=3f
+xcp9 vdp vss cparasitic c=3f
+xcp10 vdn vss cparasitic c=3f
+xcp11 ibias vss cparasitic c=5f
+.ends bias_gen

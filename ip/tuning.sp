@@ -1,0 +1,61 @@
+* Master tuning loop
+.subckt tuning vdd vss vc vc_int vcm vbn vbp vbc vbo vdp vdn vsp vsn ph1 ph1b ph2 ph2b hold holdb chop chopb act actb
+
+* Replica
+* The loop is negative: Gm rises with vc, the extra current into x drives vc_int down through the
+* inverting integrator, and vc follows it through the ripple filter.
+xreplica vdd vss rinp rinn routp routn vc vcm vbn vbp vbc gm_cell
+
+* Chop the replica input
+xcin1n rinp chopb vdp vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcin1p rinp chop vdp vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcin2n rinn chopb vdn vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcin2p rinn chop vdn vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcin3n rinp chop vdn vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcin3p rinp chopb vdn vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcin4n rinn chop vdp vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcin4p rinn chopb vdp vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Chop the replica output
+* With vdp on the positive input, routn carries +2 Gm dV once the common-mode loop has balanced b,
+* so routn goes to the summing side while chop is low.
+xcout1n xs chopb routn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcout1p xs chop routn vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcout2n b chopb routp vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcout2p b chop routp vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcout3n xs chop routp vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcout3p xs chopb routp vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcout4n b chop routn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcout4p b chopb routn vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Free node b
+* It carries the inductor node's capacitance per side, so the replica's common-mode loop
+* sees the load it has in the ladder.
+xcb b vss cap_cmim w=37.18u l=37.18u ; 2.08 pF
+
+* SC resistor and hold
+xsc vdd vss vsp vsn vcm xs ph1 ph1b ph2 ph2b sc_resistor
+xhold vdd vss x xs vcm hold holdb act actb hold_switch
+
+* Integrator
+xota vdd vss vcm x vc_int vbo act actb miller_ota
+xcint x vc_int cap_cmim w=115.4u l=115.4u ; 20 pF, top plate on the summing node
+xcintb vc_int vss cparasitic c=2p
+
+* Ripple filter
+xrf1 vc_int rf1 vss rppd w=0.5u l=153.8u
+xrf2 rf1 rf2 vss rppd w=0.5u l=153.8u
+xrf3 rf2 rf3 vss rppd w=0.5u l=153.8u
+xrf4 rf3 vc vss rppd w=0.5u l=153.8u ; 320k in all
+xcf vc vss cap_cmim w=57.68u l=57.68u ; 5 pF, pole at 100 kHz
+
+* Wire loads
+xcp1 x vss cparasitic c=5f
+xcp2 xs vss cparasitic c=5f
+xcp3 b vss cparasitic c=10f
+xcp4 rinp vss cparasitic c=2f
+xcp5 rinn vss cparasitic c=2f
+xcp6 routp vss cparasitic c=3f
+xcp7 routn vss cparasitic c=3f
+xcp8 vc vss cparasitic c=10f
+.ends tuning

@@ -1,0 +1,39 @@
+* zamtune filter top level
+.subckt zamtune vdd vss inp inn outp outn vcm ibias clk en wc0 wc1 wc2 wc3 wc4 wc5 ready
+
+* Gate the clock
+* In power-down only this cell's input toggles, so the flip-flops and phases draw nothing.
+xclkgate clkg clk en vdd vss sg13g2_and2_1
+
+* Sequencer
+xsequencer vdd vss clkg en wc0 wc1 wc2 wc3 wc4 wc5 bias_en_raw hold_raw chop_raw ready_raw wake_sequencer
+
+* Buffer the control outputs
+xbufbias bias_en bias_en_raw vdd vss sg13g2_buf_1
+xbufhold hold hold_raw vdd vss sg13g2_buf_1
+xinvhold holdb hold_raw vdd vss sg13g2_inv_1
+xbufchop chop chop_raw vdd vss sg13g2_buf_1
+xinvchop chopb chop_raw vdd vss sg13g2_inv_1
+xbufready ready ready_raw vdd vss sg13g2_buf_2
+
+* Biases and clock phases
+xbias vdd vss ibias bias_en vcm vbn vbp vbc vbo vdp vdn vsp vsn act actb bias_gen
+xphase vdd vss clkg ph1 ph1b ph2 ph2b phase_gen
+
+* Filter and master tuning
+xladder vdd vss inp inn outp outn vc vcm vbn vbp vbc ladder
+xtuning vdd vss vc vc_int vcm vbn vbp vbc vbo vdp vdn vsp vsn ph1 ph1b ph2 ph2b hold holdb chop chopb act actb tuning
+
+* Wire loads
+xwclkg clkg vss cparasitic c=5f
+xwvc vc vss cparasitic c=10f
+xwvcm vcm vss cparasitic c=20f
+xwvbn vbn vss cparasitic c=10f
+xwvbp vbp vss cparasitic c=10f
+xwvbc vbc vss cparasitic c=10f
+xwhold hold vss cparasitic c=3f
+xwholdb holdb vss cparasitic c=3f
+xwchop chop vss cparasitic c=3f
+xwchopb chopb vss cparasitic c=3f
+xwbias bias_en vss cparasitic c=3f
+.ends zamtune

@@ -1,5 +1,4 @@
 Supply current, active and power-down
-.param vdd=1.2
 .param tdown=6u
 
 * Supplies
@@ -29,15 +28,15 @@ rwc3 wcsrc wc3 1k
 rwc4 wcsrc wc4 1k
 rwc5 wcsrc wc5 1k
 
-* Inputs at the common mode
-vin insrc 0 0.64
-rinp insrc inp 1k
-rinn insrc inn 1k
+* Inputs at the IP's common mode
+edrive drive vcm vcm 0 0
+rinp drive inp 1k
+rinn drive inn 1k
 
 * Whole circuit with the synthesised sequencer
-.include ../ip/ladder.sp
-.include ../ip/tuning.sp
-.include ../ip/zamtune.sp
+.include ip/ladder.sp
+.include ip/tuning.sp
+.include ip/zamtune.sp
 .include $ROOT/build/rtl/wake_sequencer.sp
 xdut vdd vss inp inn outp outn vcm ibias clk en wc0 wc1 wc2 wc3 wc4 wc5 ready zamtune
 

@@ -47,10 +47,10 @@ cloadn outn 0 200f
 save vc vc_int vcm vdp vdn
 
 * Lock the tuning loop
-tran 10n 30u
-meas tran vc_locked avg v(vc) from=25u to=30u
-meas tran vc_ripple pp v(vc) from=25u to=30u
-meas tran vcm_mean avg v(vcm) from=25u to=30u
+tran 10n 25u
+meas tran vc_locked avg v(vc) from=20u to=25u
+meas tran vc_ripple pp v(vc) from=20u to=25u
+meas tran vcm_mean avg v(vcm) from=20u to=25u
 echo "vc_locked = $&vc_locked"
 echo "vcm_locked = $&vcm_mean"
 set vc_held = "$&vc_locked"

@@ -16,16 +16,17 @@ xmref ibias ibias vss vss sg13_lv_nmos w=1u l=4u m=10 as=0.34p ad=0.34p ps=2.68u
 xmrefoff ibias actb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds ibias and every NMOS mirror gate at vss in power-down
 
 * PMOS mirror reference
-xmbsink pbias ibias vss vss sg13_lv_nmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA
+xmbsink bsnk ibias vss vss sg13_lv_nmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA
+xmbcas pbias vcm bsnk vss sg13_lv_nmos w=1u l=1u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode, gate on vcm, so the sink sees about the Vds of its reference
 xmbref pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA per 2u/4u unit
 xmboff pbias act vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; turns every PMOS source off in power-down
 
 * Common-mode target
-* The target is 0.27 vdd plus 2 uA into 152k. The slow corners pair low vdd with high rppd and the
+* The target is 0.28 vdd plus 2 uA into 159k. The slow corners pair low vdd with high rppd and the
 * fast corners the reverse, so the two terms cancel there.
 xmtop divtop actb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a few kilohms on, under 1% of the 572k leg
 xrtop divtop vref vss rppd w=0.5u l=1111u ; 572k
-xrbottom vref vss vss rppd w=0.5u l=404u ; 208k
+xrbottom vref vss vss rppd w=0.5u l=427u ; 220k
 xmvref vref pbias vdd vdd sg13_lv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA
 xcref vref vss cap_cmim w=26u l=26u ; 1 pF, 1 MHz pole against vdd noise
 
@@ -78,14 +79,17 @@ xcendn vsn vss cap_cmim w=81.6u l=81.6u ; 10 pF
 
 * Gm cell references
 * Each is the diode that the gm cell bias notes ask for, fed from a matched mirror.
-xmnsource vbn pbias vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 uA
-xmnref vbn vbn vss vss sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmnsource nsrc pbias vdd vdd sg13_lv_pmos w=2u l=4u m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA, five units of the pbias reference
+xmncas vbn vbn nsrc vdd sg13_lv_pmos w=2u l=1u m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, gate on vbn, so the source sees about the Vds of its reference
+xmnref vbn vbn vss vss sg13_lv_nmos w=5u l=4u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; two gm cell references at twice their current
 xmnoff vbn actb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpsink vbp ibias vss vss sg13_lv_nmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 2.5 uA
-xmpref vbp vbp vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpsink psnk ibias vss vss sg13_lv_nmos w=1u l=4u m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 5 uA, whole units of the input reference so that the ratio holds
+xmpcas vbp vcm psnk vss sg13_lv_nmos w=1u l=1u m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode, gate on vcm, so the sink sees about the Vds of its reference
+xmpref vbp vbp vdd vdd sg13_lv_pmos w=10u l=4u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmpoff vbp act vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcsink vbc ibias vss vss sg13_lv_nmos w=1.25u l=4u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; 1.25 uA
-xmcref vbc vbc vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; the gm cell reference for vbc
+xmcsink csnk ibias vss vss sg13_lv_nmos w=1u l=4u m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 5 uA
+xmccas vbc vcm csnk vss sg13_lv_nmos w=1u l=1u m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode, as for vbp
+xmcref vbc vbc vdd vdd sg13_lv_pmos w=1.25u l=4u m=4 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; four gm cell references at four times their current
 xmcoff vbc act vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Miller OTA reference

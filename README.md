@@ -43,6 +43,50 @@ make test    # build from source, the Python tests, then signoff run on each con
 
 RESULTS_TABLE
 
+## How it works
+
+Each of the eight ladder units is a fully differential NMOS pair with split tails and an NMOS
+cascode, loaded by cascoded PMOS sources and held at vcm by its own low-gain CMFB. Between
+the two sources sits a 231 kOhm rppd resistor in parallel with a stack of short NMOS devices
+whose gates are the control voltage vc, so vc sets Gm with no DC drop across the
+degeneration. Gm is 12.5 uS when tuned and the ladder's capacitors are C1 = C3 = 3.48 pF,
+CL = 2.32 pF and C2 = 0.235 pF as differential equivalents, less each node's parasitics.
+
+The replica is the same cell. Its input is dV (about 100 mV) from a string of matched rppd
+units, and one output feeds the summing node x of a two-stage Miller integrator with
+Cint = 20 pF. A 1.5625 pF SC resistor, clocked at 4 MHz on two non-overlapping phases,
+samples 4 dV from the same string and takes its charge out of x. The loop settles where
+2 Gm dV = fclk Csc 4 dV, which is Gm = 12.5 uS. The replica's input and outputs are chopped
+together every eight clock cycles. The ladder takes vc from the integrator output through a
+100 kHz rppd and MIM filter.
+
+When en falls, the sequencer raises hold at once. The hold switches cut the replica and SC
+resistor off from x and tie them to vcm, and four delay cells later bias_gen turns every bias
+off and cuts the integrator's output stage in its supply legs. The charge on Cint is then
+kept. At enable the integrator restores x to vcm, which brings vc back to its held value, and
+after max(wake_count, 8) clock cycles the hold is released and ready rises four cycles later.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| ip/gm_cell.sp | degenerated gm cell with its CMFB |
+| ip/ladder.sp | leapfrog ladder of eight gm cells and its MIM capacitors |
+| ip/miller_ota.sp, ip/sc_resistor.sp, ip/hold_switch.sp | integrator, SC resistor and hold switch |
+| ip/tuning.sp | replica, chopper, SC resistor, hold, integrator and ripple filter |
+| ip/bias_gen.sp, ip/phase_gen.sp | biases, vcm, reference string and the two clock phases |
+| ip/zamtune.sp | the top level |
+| ip/wake_sequencer_cosim.sp | the sequencer in ngspice through d_cosim and Icarus |
+| rtl/wake_sequencer.sv | the sequencer |
+| benches/ | one ngspice deck for every row of signoff/zamtune.toml |
+| tools/measure.py | tone, HD3 and AC figures from the benches' tables |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/design_review.rst, doc/failures.rst | review findings and design failures |
+
+`make` builds the sequencer for d_cosim (build/rtl/wake_sequencer.vvp) and synthesises it with
+Yosys onto the kit's cells as a SPICE subcircuit (build/rtl/wake_sequencer.sp), which the idd
+bench uses so that the logic's current is counted. Nothing under build/ is committed.
+
 ## Ports
 
 | Port | Direction | Description |

@@ -40,7 +40,7 @@ cloadn outn 0 200f
 
 * Empty hold: no charge on Cint
 .ic v(vc_int)=0.64 v(xtune.x)=0.64 v(vc)=0.64
-.options reltol=3e-4
+.options method=gear reltol=1e-4
 
 
 .control

@@ -35,7 +35,7 @@ cladder vc 0 1.2p
 * Zero charge on Cint: the summing node, the integrator output and the filter all start together.
 .ic v(xtuning.x)=0.64 v(vc_int)=0.64 v(vc)=0.64
 
-.options method=gear reltol=3e-4
+.options method=gear reltol=1e-4
 .control
 save vc vc_int vcm xtuning.x
 tran 10n 100u

@@ -43,7 +43,7 @@ cready ready 0 50f
 * Empty hold: no charge on Cint
 .ic v(xdut.vc_int)=0.6 v(xdut.xtuning.x)=0.6
 
-.options method=trap reltol=3e-4
+.options method=gear reltol=1e-4
 
 .control
 save inp inn outp outn ready xdut.vc_int xdut.vc

@@ -62,7 +62,7 @@ vsnegn snegn sparecm dc 0
 
 * Empty hold before the first lock
 .ic v(xdut.vc_int)=0.64 v(xdut.xtuning.x)=0.64 v(xdut.vc)=0.64
-.options method=trap reltol=3e-4
+.options method=gear reltol=1e-4
 
 .control
 save inp inn outp outn xdut.vc_int xdut.vc xdut.hold vcm vsposp#branch vsposn#branch vsnegp#branch vsnegn#branch

@@ -49,8 +49,14 @@ Bias, clock phases and sequencer
 
 Phase gap too short
    One dlygate4sd1 cell in each leg of the phase generator gave a gap of only 0.39 ns. Four
-   dlygate4sd3 cells in each leg give 1.70 ns at tt, 1.16 ns at ff_cold and 2.65 ns at
+   dlygate4sd3 cells in each leg gave 1.70 ns at tt, 1.16 ns at ff_cold and 2.65 ns at
    ss_hot.
+
+Phase generator dominating the run time
+   The sixteen stages of the delay-cell chains switch one after another at every clock edge,
+   and a 3 us run of the ac deck took 6061 time points. Each leg now delays through a 40 kOhm
+   rppd and a 74 fF MIM capacitor into a buffer. The same run takes 3881 points and 61 s
+   instead of 98 s, and the gap is 2.9 ns at tt.
 
 vcm moving with its load
    The first vcm buffer drove its output from one side of its pair only, with 8.9 kOhm of
@@ -112,16 +118,18 @@ Integrator bench thrown off by leakage
    thrown off by picoampere leakage. A bench transconductor behind a 0.16 uHz low-pass sets it
    instead.
 
-Time step too small in the acquisition run
-   With reltol = 1e-3 the acquisition run stopped with "timestep too small" a little over
-   1 ns after a clock edge, in this deck and in the ac deck. The tuning-loop benches run with
-   gear and reltol = 3e-4, which went through.
+Time step too small after clock edges
+   With reltol = 1e-3, and in places with 3e-4, gear and trapezoidal runs of the acquisition,
+   ac, main and hd3 decks stopped with "timestep too small" about 1 ns after a clock edge,
+   while the first kit cell on the clock pin switched. The node that ngspice named changed
+   from run to run (ibias, vcm, drivep). The cause was not isolated. Every transient bench
+   now runs with gear and reltol = 1e-4, as the kit's notes advise.
 
 Whole-circuit runs too slow for CI
    A first main run with the XSPICE sequencer took over an hour for 100 us, because ngspice
    lowers trtol to 1 whenever an XSPICE device is present. The whole-circuit benches set
-   xtrtol = 7, which restores the default time-step control, and run with reltol = 1e-3.
-   Four microseconds of the main deck then took 61 s instead of 202 s.
+   xtrtol = 7, which restores the default time-step control. Four microseconds of the main
+   deck then took 109 s instead of 202 s at reltol = 1e-4.
 
 Predicted lock start biased by the operating point
    A DC sweep of a spare replica was planned to predict the locked vc, so that locks start

@@ -87,6 +87,36 @@ after max(wake_count, 8) clock cycles the hold is released and ready rises four 
 Yosys onto the kit's cells as a SPICE subcircuit (build/rtl/wake_sequencer.sp), which the idd
 bench uses so that the logic's current is counted. Nothing under build/ is committed.
 
+## Benches
+
+Every bench is a plain ngspice deck in benches/, run by `signoff run` at the corners that its
+rows name, on the schematic with the kit's models. Inputs are fed through 1 kOhm per side,
+the clock has 2 ns edges, and the outputs carry 200 fF per side. The whole-circuit benches
+(main, hd3, wake, idd) run every block as transistors with nothing on vc. The sequencer runs
+as its RTL through d_cosim, except in idd, where it is the synthesised netlist of kit cells.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| main | whole circuit from enable with an empty hold, two tones of 100 mVpp at 200 kHz and 3.2 MHz, measured over 35 to 45 us | pass_db, reject_db |
+| hd3 | whole circuit from an empty hold, 200 mVpp at 100 kHz, one period from 35 to 45 us | hd3_dbc |
+| wake | whole circuit locked, 1 ms of power-down at 105 C with the clock stopped, then enable with a 500 kHz tone | wake_error_db, droop_mv, vc_step_mv, corner_error_pct |
+| idd | whole circuit with the synthesised sequencer, active, then power-down with the clock running | active_ua, powerdown_ua |
+| ac | tuning loop locked from an empty hold for 25 us, then AC of the ladder at the vc found | f3db_mhz, ripple_db, stopband_db |
+| noise | the same lock, then .noise of the ladder from 1 kHz to 10 MHz | noise_uvrms |
+| acquire | tuning loop from an empty hold for 100 us | vc_error_pct |
+| cmfb | common-mode loop gain of the units on n1, nl and n3, two AC runs | pm_deg |
+| integrator | Miller integrator loop gain at both ends of the vc range | pm_deg |
+| startup | gm cell biases switched on, outputs starting at either rail | settle_us |
+| gm | one gm cell against vc | gm_rout, gm_vcm_us, vc_nominal |
+| replica | replica with a shorted input and x held at vcm | ix_na |
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so
+noise_uvrms is an estimate from .noise with the clocked tuning loop at rest.
+
+The AC and noise analyses need an operating point, in which the SC resistor is at rest and vcm
+sits a few millivolts from its value in the lock. The ladder's Gm follows vc - vcm, so these
+benches move vc by the same amount before the small-signal run.
+
 ## Ports
 
 | Port | Direction | Description |

@@ -46,12 +46,12 @@ still to come, and where it stands in signoff/pending.
      - The OTA ran open loop at a rail during the count, so closing the hold kicked vc_int by 0.13 to 0.28 V.
      - breaks the function
      - The OTA's loop is closed from enable, and in hold only the replica and SC resistor are cut off from x.
-     - wake bench (project row wake_step) at wake_count 8; built. wake_count 63 is still to come
+     - wake bench (project row wake_step) at wake_count 8; built, but its runs are voided and listed in signoff/pending. wake_count 63 is still to come
    * - R7
      - A wake_count under 8 reconnects the replica while vcm still rises, and the 500 kHz tone cannot see a wrong corner.
      - breaks the function while the row passes
      - The sequencer counts at least eight cycles. The wake bench prints the corner error 10 us after enable.
-     - wake bench (project row wake_corner); built. The logic bench cases for wake_count 0 to 7 are still to come
+     - wake bench (project row wake_corner); built, runs voided and listed in signoff/pending. The logic bench cases for wake_count 0 to 7 are still to come
    * - R8
      - Nothing gated clk in power-down, and ten flip-flops at 0.10 uA each exceed the 0.5 uA row.
      - breaks idd_powerdown
@@ -71,7 +71,7 @@ still to come, and where it stands in signoff/pending.
      - The hold switch's far side sat at a rail, and a PMOS leaks 2 to 7 nA/um at 105 C, so the hold drooped 0.2 to 0.7 V in 1 ms.
      - breaks wake
      - No switch sits on vc_int. Series-pair switches on x, their middle nodes tied to vcm while powered and parked at the rails in power-down.
-     - wake bench, which prints the droop over 1 ms at 105 C; built
+     - wake bench, which prints the droop over 1 ms at 105 C; built, runs voided and listed in signoff/pending
    * - R12
      - A lock from an arbitrary start needs over 80 us, which made the whole run about 280 CPU minutes.
      - misses the 30-minute CI aim
@@ -96,12 +96,12 @@ still to come, and where it stands in signoff/pending.
      - In powered hold the replica still has dV = 100 mV at its input, rails its x-side output and pulls b through its CMFB, and the recharge of b at release kicks vc_int by about 87 mV.
      - breaks wake
      - In powered hold the outer switch of the series pair stays on and the middle node is tied to vcm, so the replica's x-side output and the SC resistor see vcm instead of floating.
-     - wake bench (project row wake_step); built
+     - wake bench (project row wake_step); built, runs voided and listed in signoff/pending
    * - S2
      - The wake bench checks only a 500 kHz tone to 0.5 dB, which lies in the ripple band and passes with the corner 30% off.
      - breaks the function while the row passes
      - The wake bench also prints the corner error 10 us after enable, from the spare pair's Gm at the early and the settled control voltage.
-     - wake bench (project row wake_corner); built. A long wake_count is still to come
+     - wake bench (project row wake_corner); built, runs voided and listed in signoff/pending. A long wake_count is still to come
    * - S3
      - en falls at any point of the 31 mV sawtooth on vc_int, so the held value can lie 15 mV from the mean, about 4.7% of corner, and with wake_count of 40 or more nothing corrects it before 10 us.
      - breaks wake

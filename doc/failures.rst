@@ -137,3 +137,30 @@ Predicted lock start biased by the operating point
    carries no switched load, and vcm sits near 0.55 V instead of 0.64 V, so the sweep
    predicted 0.90 V against a locked 0.78 V. The locks start from an empty hold instead,
    which takes about 15 us at tt.
+
+Whole circuit
+-------------
+
+No operating point at ss_cold
+   The whole-circuit decks (main, hd3) and the noise deck stop at ss_cold with "Transient op
+   failed, timestep too small" before the first time point, with the IP in power-down, the
+   empty hold set by .ic and the bench references at zero. The noise deck stops the same way
+   at ff_cold. The cause is not isolated yet, and the rows stand in signoff/pending with
+   this reason.
+
+Ladder corner pulled by the common-mode offset
+   The first ac run at tt gave 0.91 MHz. The ladder's nodes sat 21 mV above vcm, because the
+   NMOS sinks and PMOS sources in bias_gen that feed the gm cells' references ran at drain
+   voltages far from those of their own references, and single wide devices mirrored units of
+   another width. With the cell's Gm moving 0.35 to 0.52% per millivolt of input common mode,
+   the ladder's Gm fell about 9% below the replica's. The references are now fed by whole
+   units of the input mirror through cascodes with their gates on vcm, the vbp, vbc and vbn
+   references match the gm cell's diodes within 2 to 4 mV at tt, and the ac bench at tt gives
+   0.98 MHz.
+
+Wake runs voided after the deck's reset
+   The wake deck resets the circuit after the transient to take two operating points of a
+   spare gm cell pair. After that reset the d_cosim sequencer reports mismatched port counts
+   (8/0 and 4/0), and signoff voids the whole run, although the deck printed every figure.
+   The corner error it printed (2.5 to 4.8%) is also over the 1.5% budget, with vc_int
+   165 to 195 mV away from its locked value just after enable. Both stand in signoff/pending.

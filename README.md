@@ -41,7 +41,59 @@ make test    # build from source, the Python tests, then signoff run on each con
 
 ## Results
 
-RESULTS_TABLE
+Every value below is from the schematic (no layout is drawn yet), from one `signoff run
+signoff/zamtune.toml` on a clean clone of this tree (the CI job, 8 cores). Corners are the
+locked ones (tt; ss and ff at 1.08 and 1.32 V, -40 and 105 C). A value in parentheses comes
+from a run that signoff voided or could not finish, read from that run's own output, and its
+row stands in signoff/pending.
+
+| Figure | Limit | Value | Status |
+|---|---|---|---|
+| main: 200 kHz gain, tt | -1 to 1 dB | -0.29 dB | met |
+| main: 3.2 MHz below 200 kHz, tt | at least 26 dB | 42.5 dB | met |
+| main at the other corners | as above | ss_cold has no operating point | pending |
+| -3 dB frequency | 0.95 to 1.05 MHz | tt 0.979, ss_hot 1.000, ff_hot (1.050) | pending (ff_hot, ss_cold, ff_cold) |
+| -3 dB frequency, 10 mismatch samples at tt | 0.95 to 1.05 MHz | (0.948 to 1.022), one sample with no operating point | pending |
+| passband ripple | at most 1.0 dB | (0.49 to 0.58) dB at tt, ss_hot, ff_hot | pending (cold corners) |
+| stopband above 2.6 MHz | at least 26 dB | (39.6 to 40.0) dB at tt, ss_hot, ff_hot | pending (cold corners) |
+| HD3, 200 mVpp at 100 kHz | at most -40 dBc | (-70.1 at tt to -48.5 at ff_hot) | pending (ss_cold) |
+| output noise, 1 kHz to 10 MHz, from .noise | at most 200 uVrms (stretch) | 286 uVrms at tt | stretch, not met |
+| wake-up, 500 kHz tone 10 us after enable, 105 C | within 0.5 dB | (0.011 at tt, 0.034 at ss_hot, 0.017 at ff_hot) | pending (run voided) |
+| acquisition, vc 80 us after enable | within 1% | 0.008 to 0.028% | met |
+| supply current, tt, 27 C | at most 400 uA active, 0.5 uA power-down | 327 uA, 0.044 uA | met |
+| CMFB phase margin | at least 55 deg | 62.6 to 75.0 deg | met |
+| integrator phase margin | at least 55 deg | 64.5 to 77.6 deg | met |
+| gm cell start-up | at most 2 us | 0.81 to 0.86 us | met |
+| Gm times Rout (project row) | at least 150 | 185 to 364 | met |
+| Gm at vc = vcm (project row) | at most 8.75 uS | 6.41 to 7.46 uS | met |
+| replica current into x, input shorted (project row) | at most 12.5 nA | 0.14 to 2.33 nA | met |
+| corner error 10 us after enable (project row) | at most 1.5% | (4.07 at tt, 2.55 at ss_hot, 4.83 at ff_hot) | pending |
+| vc_int step at the hold release (project row) | at most 5 mV | (4.79 at tt, 10.25 at ss_hot, 1.98 at ff_hot) | pending |
+
+The Verilog-A model, the sequencer's own benches, its flow, the drawn core and the planted
+faults are not built yet. signoff/pending lists each of them, and every unmet row with its
+reason.
+
+## Run time
+
+The CI job took 64 minutes for the sign-off run on 8 cores, against an aim of 30 minutes.
+The times below are wall times of single runs in that job, with eight runs sharing the
+cores. The main run simulates 45 us of the whole circuit in about 830 s at tt, which is
+about 370 s for 20 us. The plan's estimates (a few CPU minutes a bench, 110 CPU minutes in
+all) were low by about a factor of four.
+
+| Bench | Simulated time | Runs | Wall time of one run |
+|---|---|---|---|
+| ac, noise | 25 us lock, then AC or .noise | 15, 5 | 540 to 790 s |
+| acquire | 100 us | 5 | 610 to 720 s |
+| main, hd3 | 45 us | 5, 5 | 815 to 1030 s |
+| wake | 70 us active, 1 ms of power-down | 3 | 1630 to 1860 s |
+| idd, cmfb, integrator, startup, gm, replica | short | 1 to 5 each | under 400 s |
+
+Three settings keep the runs this short. Every transient runs with gear at reltol = 1e-4, as
+lower accuracy stopped runs at clock edges. The decks with the XSPICE sequencer set xtrtol = 7,
+because ngspice otherwise lowers trtol to 1 for the whole circuit. The phase generator delays
+through an rppd and a MIM capacitor instead of a chain of delay cells.
 
 ## How it works
 

@@ -81,18 +81,18 @@ xcpn outn vbc cn vdd sg13_lv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.68u pd=20
 * The output-side drains go to a dummy diode rather than to vdd. Unequal drain voltages would offset
 * the pairs through DIBL, and the offset turns the swing into common-mode ripple at twice the signal frequency.
 xsensep cmfd outp sensea vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 mV of offset (one sigma)
-xrefp cmf vcm sensea vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefp cmf vcm sensea vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to the sense device
 xsensen cmfd outn senseb vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrefn cmf vcm senseb vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsenseta sensea vbn vss vss sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsenseta sensea vbn vss vss sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 uA, one vbn unit, and the two pairs make the 5 uA CMFB budget
 xsensetb senseb vbn vss vss sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * Common-mode correction
 * Current is injected at the cascode sources, where the cascode hides it from the output resistance.
 * The diode and injectors are small, so the loop's second pole lies near 100 MHz.
 * Loop transconductance is about 50 uS per output, so two loops 5 mV apart trade about 0.13 uA.
-xcmdiode cmf cmf vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcmdummy cmfd cmfd vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcmdiode cmf cmf vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; L = 1 um keeps its pole near 100 MHz
+xcmdummy cmfd cmfd vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same size as the diode, so the sense drains sit at equal voltages
 xinjp cp cmf vdd vdd sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA at balance, range 0 to 10 uA
 xinjn cn cmf vdd vdd sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

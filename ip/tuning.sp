@@ -7,7 +7,7 @@
 xreplica vdd vss rinp rinn routp routn vc vcm vbn vbp vbc gm_cell
 
 * Chop the replica input
-xcin1n rinp chopb vdp vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcin1n rinp chopb vdp vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; L = 0.5 um for low leakage and charge injection; the chopper sees only gate loads
 xcin1p rinp chop vdp vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcin2n rinn chopb vdn vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcin2p rinn chop vdn vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -19,7 +19,7 @@ xcin4p rinn chopb vdp vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd
 * Chop the replica output
 * With vdp on the positive input, routn carries +2 Gm dV once the common-mode loop has balanced b,
 * so routn goes to the summing side while chop is low.
-xcout1n xs chopb routn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcout1n xs chopb routn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the input switches, since it carries the 2.5 uA into x
 xcout1p xs chop routn vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcout2n b chopb routp vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcout2p b chop routp vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u

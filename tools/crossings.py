@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Run benches at the crossings of the specification's ranges."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+# Conditions between the locked corners
+# Each pairs a transistor corner with a supply, a temperature and passives that the locked
+# corners never combine with it.
+CROSSINGS = {
+    "ss_cold_hv": ("ss", 1.32, -40, "wcs"),
+    "ss_hot_hv": ("ss", 1.32, 105, "wcs"),
+    "ff_hot_lv": ("ff", 1.08, 105, "bcs"),
+    "ff_cold_lv": ("ff", 1.08, -40, "bcs"),
+    "ss_bcs_cold": ("ss", 1.08, -40, "bcs"),
+    "ss_bcs_hot": ("ss", 1.08, 105, "bcs"),
+    "ff_wcs_cold": ("ff", 1.32, -40, "wcs"),
+    "ff_wcs_hot": ("ff", 1.32, 105, "wcs"),
+}
+
+CONFIG = "signoff/zamtune.toml"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def bench_post(bench):
+    """Return the post command of a bench in the configuration, or None."""
+    text = Path(CONFIG).read_text()
+    for block in text.split("[[bench]]")[1:]:
+        name = re.search(r'^name\s*=\s*"([^"]+)"', block, re.M)
+        if name and name.group(1) == bench:
+            post = re.search(r'^post\s*=\s*"([^"]+)"', block, re.M)
+            return post.group(1) if post else None
+    raise SystemExit(f"crossings: no bench {bench} in {CONFIG}")
+
+
+def typical_deck(bench):
+    """Have signoff write the bench's deck at tt, and return its folder."""
+    print(f"crossings: {bench} at tt through signoff sim", flush=True)
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"],
+                   check=True, stdout=subprocess.DEVNULL)
+    run = Path(f"build/signoff/zamtune.sim.{bench}/spec/{bench}/tt")
+    if not (run / "run.sp").is_file():
+        raise SystemExit(f"crossings: signoff wrote no deck in {run}")
+    return run
+
+
+def retarget(deck, process, vdd, temp, passives):
+    """Return the deck text with its models, supply and temperature moved."""
+    lines = []
+    for line in deck.splitlines():
+        lower = line.lower()
+        if lower.startswith(".lib") and "cornermos" in lower:
+            line = re.sub(r"mos_\w+", f"mos_{process}", line)
+        elif lower.startswith(".lib") and "cornerdio" in lower:
+            line = re.sub(r"dio_\w+", f"dio_{process}", line)
+        elif lower.startswith(".lib") and re.search(r"corner(res|cap|hbt)", lower):
+            line = re.sub(r"(res|cap|hbt)_\w+", rf"\1_{passives}", line)
+        elif lower.startswith(".temp"):
+            line = f".temp {temp}"
+        elif lower.startswith(".param vdd="):
+            line = f".param vdd={vdd}"
+        elif line.startswith("* run at"):
+            line = f"* run at {process}, {vdd} V, {temp} C, passives {passives}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run_crossing(bench, source, name, condition, post):
+    """Run one crossing and return its figures."""
+    process, vdd, temp, passives = condition
+    folder = Path(f"build/crossings/{bench}/{name}")
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(source, folder)
+    spiceinit = source.parents[2] / "spice" / ".spiceinit"
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    deck = (source / "run.sp").read_text()
+    (folder / "run.sp").write_text(retarget(deck, process, vdd, temp, passives))
+    print(f"crossings: {bench} at {name}", flush=True)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    figures = {}
+    text = (folder / "run.log").read_text(errors="replace")
+    if post:
+        env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()))
+        extra = subprocess.run(post, shell=True, env=env, capture_output=True, text=True)
+        text += extra.stdout
+        if extra.returncode:
+            return None, f"post failed: {extra.stderr.strip()[-200:]}"
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if result.returncode or re.search(r"^Error|timestep too small", text, re.M | re.I):
+        return None, "ngspice failed (see run.log)"
+    return figures, ""
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--only", nargs="*", choices=sorted(CROSSINGS))
+    args = parser.parse_args()
+    names = args.only or list(CROSSINGS)
+
+    failures = 0
+    for bench in args.benches:
+        post = bench_post(bench)
+        source = typical_deck(bench)
+        for name in names:
+            figures, error = run_crossing(bench, source, name, CROSSINGS[name], post)
+            process, vdd, temp, passives = CROSSINGS[name]
+            where = f"{bench} {name} ({process}, {vdd} V, {temp} C, {passives})"
+            if figures is None:
+                failures += 1
+                print(f"crossing {where}: FAILED, {error}", flush=True)
+            else:
+                shown = ", ".join(f"{key}={value:.4g}" for key, value in figures.items())
+                print(f"crossing {where}: {shown}", flush=True)
+    print(f"crossings: {failures} runs failed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,6 +18,12 @@ xmrefoff ibias actb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * PMOS mirror reference
 xmbsink bsnk ibias vss vss sg13_lv_nmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA
 xmbcas pbias vcm bsnk vss sg13_lv_nmos w=1u l=1u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode, gate on vcm, so the sink sees about the Vds of its reference
+* Start-up path
+* With vcm near 0 the cascode is off, pbias carries nothing, and vref and vcm can rest at about
+* 0.3 V with no current. This weak device beside the cascode always passes part of the sink
+* current into pbias, so the block leaves that state. It shares the cascode's sink, so it cannot
+* add to the 2 uA once the cascode conducts.
+xmstart pbias act bsnk vss sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; at most a few tenths of a microampere
 xmbref pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA per 2u/4u unit
 xmboff pbias act vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; turns every PMOS source off in power-down
 
@@ -44,10 +50,10 @@ xmsourceb stageb pbias vdd vdd sg13_lv_pmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.6
 * vcm buffer output stage
 * One half of the pair drives the PMOS output and the other the NMOS one, so vcm sinks as well as
 * it sources. The load capacitance sets the dominant pole.
-xmout vcm stagea vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 16 times the load diode, 4 uA
+xmout vcm stagea vdd vdd sg13_lv_pmos w=8u l=0.5u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 32 times the load diode, 8 uA, so vcm settles within 2 us of enable
 xmturn turn stageb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA
 xmturnref turn turn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsink vcm turn vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4 uA
+xmsink vcm turn vss vss sg13_lv_nmos w=4u l=1u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8 uA, to pull vcm back after the cascode gates overshoot it at start-up
 xmoutoff stagea act vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmturnoff stageb act vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsinkoff turn actb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; both output devices firmly off in power-down, so vcm floats
@@ -80,7 +86,7 @@ xcendn vsn vss cap_cmim w=81.6u l=81.6u ; 10 pF
 * Gm cell references
 * Each is the diode that the gm cell bias notes ask for, fed from a matched mirror.
 xmnsource nsrc pbias vdd vdd sg13_lv_pmos w=2u l=4u m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA, five units of the pbias reference
-xmncas vbn vbn nsrc vdd sg13_lv_pmos w=2u l=1u m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, gate on vbn, so the source sees about the Vds of its reference
+xmncas vbn vss nsrc vdd sg13_lv_pmos w=2u l=1u m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, gate on vss, so the source keeps about 0.5 V of Vsd at 1.08 V and -40 C
 xmnref vbn vbn vss vss sg13_lv_nmos w=5u l=4u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; two gm cell references at twice their current
 xmnoff vbn actb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpsink psnk ibias vss vss sg13_lv_nmos w=1u l=4u m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 5 uA, whole units of the input reference so that the ratio holds

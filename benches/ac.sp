@@ -1,10 +1,9 @@
 zamtune ac response after a lock
 
 * Supply and bench references
-* The references start from power-down in the lock and are on in the small-signal analyses.
 vdd vdd 0 {vdd}
-iref vdd ibias pwl(0 {started*10u} 0.1u {started*10u} 0.102u 10u)
-venable enable_src 0 pwl(0 {started*vdd} 0.1u {started*vdd} 0.102u {vdd})
+iref vdd ibias dc 10u
+venable enable_src 0 dc {vdd}
 xbufen bias_en enable_src vdd 0 sg13g2_buf_1
 vhold hold_src 0 dc 0
 xbufhold hold hold_src vdd 0 sg13g2_buf_1
@@ -36,31 +35,64 @@ vladder vladder 0 dc {vladder}
 cloadp outp 0 200f
 cloadn outn 0 200f
 
-.param vladder=0.8 started=0
+.param vladder=0.8
 
-* Empty hold: no charge on Cint
-.ic v(vc_int)=0.64 v(xtune.x)=0.64 v(vc)=0.64
+* Lock start
+* Cint starts with the charge that the loop settles to at this supply and temperature (a fit to
+* the five corners, within about 3 mV of each), and the reference string with the voltages it
+* has under the switched load. The loop then finds its own lock within a few microseconds instead
+* of slewing from an empty hold.
+.param vstart=0.63 lift=0.15
+.ic v(xtune.x)={vstart} v(vc_int)={vstart+lift} v(vc)={vstart+lift}
++ v(vsp)={vstart+0.206} v(xbias.sp1)={vstart+0.155} v(xbias.sp2)={vstart+0.103} v(vdp)={vstart+0.052}
++ v(vdn)={vstart-0.052} v(xbias.sn2)={vstart-0.103} v(xbias.sn1)={vstart-0.155} v(vsn)={vstart-0.206}
+
+* Temperature sense for the lock start
+itemp 0 tsense dc 1m
+rtemp tsense 0 1k tc1=0.01
+
+* Clock phases start low
+* The two legs of phase_gen wait for each other, and Newton finds no operating point through
+* that loop at the cold corners. Every run starts with clk low, so its state is given here.
+.nodeset v(ph1)=0 v(ph1b)={vdd} v(ph2)={vdd} v(ph2b)=0
++ v(xphase.set1b)={vdd} v(xphase.slow1)={vdd} v(xphase.del1b)={vdd}
++ v(xphase.set2b)=0 v(xphase.slow2)=0 v(xphase.del2b)=0 v(xphase.clkb)={vdd}
+
 .options method=gear reltol=1e-4
 
-
 .control
-save vc vc_int vcm vdp vdn
+save vc vc_int vcm vsp vsn xtune.x vdd tsense
+
+* Predict the locked charge
+echo "ac: operating point for the lock start"
+op
+let supply = v(vdd) - 1.2
+let celsius = (v(tsense) - 1) / 0.01
+let lift_start = 0.1529 - 0.348 * supply + 4.26e-4 * celsius - 8.82e-4 * supply * celsius
+let vcm_start = v(vcm)
+alterparam vstart = $&vcm_start
+alterparam lift = $&lift_start
+print lift_start vcm_start
 
 * Lock the tuning loop
-tran 10n 25u
-meas tran vc_locked avg v(vc) from=20u to=25u
-meas tran vc_ripple pp v(vc) from=20u to=25u
-meas tran vcm_mean avg v(vcm) from=20u to=25u
+echo "ac: locking the tuning loop"
+reset
+tran 10n 10u
+meas tran vc_start avg v(vc) from=2u to=6u
+meas tran vc_locked avg v(vc) from=6u to=10u
+meas tran vcm_mean avg v(vcm) from=6u to=10u
+let vc_drift_mv = (vc_locked - vc_start) * 1e3
 echo "vc_locked = $&vc_locked"
 echo "vcm_locked = $&vcm_mean"
+print vc_drift_mv
 set vc_held = "$&vc_locked"
 set vcm_held = "$&vcm_mean"
 
 * Find the operating point's vcm
 * The SC resistor is at rest in the operating point of a small-signal analysis, which moves vcm.
 * The ladder's Gm follows vc - vcm, so vc is moved with it.
+echo "ac: operating point at the locked vc"
 alterparam vladder = $vc_held
-alterparam started = 1
 reset
 op
 let vcm_rest = v(vcm)
@@ -68,6 +100,7 @@ let vladder_rest = $vc_held + vcm_rest - $vcm_held
 echo "vcm_at_rest = $&vcm_rest"
 
 * Measure the ladder at the locked vc
+echo "ac: ladder response"
 alterparam vladder = $&vladder_rest
 reset
 ac dec 40 10k 100meg

@@ -15,6 +15,8 @@ module wake_sequencer (
 
   logic [1:0] enable_sync;
   logic       released;
+  logic       ready_state;
+  logic       chop_state;
   logic [5:0] count;
   logic [5:0] last_count;
 
@@ -32,13 +34,15 @@ module wake_sequencer (
 
   // Count the wait, then the settling time and the chopper period
   // The counter restarts at the release, so ready follows four cycles later and chop
-  // toggles every eight cycles from then on.
+  // toggles every eight cycles from then on. The state is also cleared while the synchroniser
+  // fills, which repeats the reset in hardware and gives a simulator that saw no falling edge
+  // of en (en low from time zero) a known state from the first clock.
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      count    <= '0;
-      released <= 1'b0;
-      ready    <= 1'b0;
-      chop     <= 1'b0;
+      count       <= '0;
+      released    <= 1'b0;
+      ready_state <= 1'b0;
+      chop_state  <= 1'b0;
     end else if (enable_sync[1]) begin
       if (!released) begin
         if (count == last_count) begin
@@ -49,13 +53,27 @@ module wake_sequencer (
         end
       end else begin
         count <= count + 6'd1;
-        if (count == 6'd3) ready <= 1'b1;
-        if (count[2:0] == 3'd7) chop <= ~chop;
+        if (count == 6'd3) ready_state <= 1'b1;
+        if (count[2:0] == 3'd7) chop_state <= ~chop_state;
       end
+    end else begin
+      count       <= '0;
+      released    <= 1'b0;
+      ready_state <= 1'b0;
+      chop_state  <= 1'b0;
     end
   end
 
-  // Drive the hold from the reset-low flag
-  assign hold = ~released;
+  // Force the outputs while en is low
+  // The if form resolves an unknown state to hold high and ready and chop low, which is the
+  // reset state, where a plain assign would pass the unknown on.
+  always_comb begin
+    if (released && en) hold = 1'b0;
+    else hold = 1'b1;
+    if (ready_state && en) ready = 1'b1;
+    else ready = 1'b0;
+    if (chop_state && en) chop = 1'b1;
+    else chop = 1'b0;
+  end
 
 endmodule

@@ -22,9 +22,11 @@ rcount3 count_high wc3 1k
 rcount4 count_low wc4 1k
 rcount5 count_low wc5 1k
 
-* Two tones of 100 mVpp differential each, around the IP's vcm
-vtonelow tone_mid 0 sin(0 0.05 200k)
-vtonehigh tone tone_mid sin(0 0.05 3.2meg)
+* Three tones, 200 mVpp differential in sum, around the IP's vcm
+* The 1 MHz tone sits at the corner, where the gain moves about 0.26 dB for 1% of corner.
+vtonelow tone_low 0 sin(0 0.08 200k)
+vtonecorner tone_corner tone_low sin(0 0.06 1meg)
+vtonehigh tone tone_corner sin(0 0.06 3.2meg)
 edrivep drivep vcm tone 0 0.5
 edriven driven vcm tone 0 -0.5
 rinp drivep inp 1k
@@ -46,13 +48,14 @@ cready ready 0 50f
 .options method=gear reltol=1e-4
 
 .control
-save inp inn outp outn ready xdut.vc_int xdut.vc
+save inp inn outp outn ready xdut.hold xdut.chop xdut.vc_int xdut.vc
 set xtrtol=7
-tran 10n 45u
+tran 10n 45u 0 20n
 meas tran vc_final avg v(xdut.vc) from=35u to=45u
 set wr_singlescale
 set wr_vecnames
 wrdata main.txt v(inp) v(inn) v(outp) v(outn)
 wrdata main_vc.txt v(xdut.vc_int) v(xdut.vc)
+wrdata main_logic.txt v(ready) v(xdut.hold) v(xdut.chop)
 .endc
 .end

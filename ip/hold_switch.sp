@@ -1,5 +1,5 @@
 * Low-leakage hold switch
-.subckt hold_switch vdd vss x xs vcm hold holdb act actb
+.subckt hold_switch vdd vss x xs vcm hold holdb act actb units=4
 
 * Tie control
 xtie tie holdb actb vdd vss sg13g2_nor2_1
@@ -10,7 +10,7 @@ xtieb tieb tie vdd vss sg13g2_inv_1
 * vdd and mp to vss, so both inner devices see a gate-source voltage of about -0.6 V whatever
 * vcm and the far side do while the biases are off. Their leakage into x is then junction leakage.
 * Keep the inner PMOS narrow: its drain edge on x leaks about 20 pA per um at 105 C.
-xs1n x holdb mn vss sg13_lv_nmos w=3u l=0.5u m=4 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; carries the SC packets, 0.1% short of full transfer in ss cold
+xs1n x holdb mn vss sg13_lv_nmos w=3u l=0.5u m={units} as=1.02p ad=1.02p ps=6.68u pd=6.68u ; four units pass an SC packet within 0.1% in ss cold, one unit the replica's DC current
 xs1p x hold mp vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Outer switch

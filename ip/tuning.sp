@@ -34,8 +34,12 @@ xcout4p b chopb routn vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd
 xcb b vss cap_cmim w=37.18u l=37.18u ; 2.08 pF
 
 * SC resistor and hold
-xsc vdd vss vsp vsn vcm xs ph1 ph1b ph2 ph2b sc_resistor
-xhold vdd vss x xs vcm hold holdb act actb hold_switch
+* The SC resistor and the replica reach x through hold switches of their own. Through a shared
+* switch the replica's 2.5 uA would leave the top plate a few millivolts from x at the end of
+* every transfer.
+xsc vdd vss vsp vsn vcm xsc ph1 ph1b ph2 ph2b sc_resistor
+xholdsc vdd vss x xsc vcm hold holdb act actb hold_switch units=4
+xholdreplica vdd vss x xs vcm hold holdb act actb hold_switch units=1
 
 * Integrator
 xota vdd vss vcm x vc_int vbo act actb miller_ota
@@ -49,9 +53,17 @@ xrf3 rf2 rf3 vss rppd w=0.5u l=153.8u
 xrf4 rf3 vc vss rppd w=0.5u l=153.8u ; 320k in all
 xcf vc vss cap_cmim w=57.68u l=57.68u ; 5 pF, pole at 100 kHz
 
+* Filter bypass in hold
+* In power-down the ladder's gate leakage (nanoamperes at 105 C) pulls vc, vc_int and x down
+* together, which keeps the charge on Cint but leaves vc 0.2 V low at enable. The bypass lets vc
+* follow vc_int as soon as x is restored, instead of through the 1.6 us filter.
+xbypn vc_int hold vc vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbypp vc_int holdb vc vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 20k at the held vc, so the OTA sees Cf through it
+
 * Wire loads
 xcp1 x vss cparasitic c=5f
 xcp2 xs vss cparasitic c=5f
+xcp9 xsc vss cparasitic c=5f
 xcp3 b vss cparasitic c=10f
 xcp4 rinp vss cparasitic c=2f
 xcp5 rinn vss cparasitic c=2f

@@ -2,8 +2,10 @@
 .subckt zamtune vdd vss inp inn outp outn vcm ibias clk en wc0 wc1 wc2 wc3 wc4 wc5 ready
 
 * Gate the clock
-* In power-down only this cell's input toggles, so the flip-flops and phases draw nothing.
-xclkgate clkg clk en vdd vss sg13g2_and2_1
+* In power-down only this cell's input toggles, so the flip-flops and phases draw nothing. The
+* gate follows bias_en, which stays high after en falls until the sequencer has taken the hold on
+* the next rising clock edge.
+xclkgate clkg clk bias_en vdd vss sg13g2_and2_1
 
 * Sequencer
 xsequencer vdd vss clkg en wc0 wc1 wc2 wc3 wc4 wc5 bias_en_raw hold_raw chop_raw ready_raw wake_sequencer

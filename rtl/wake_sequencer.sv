@@ -20,9 +20,6 @@ module wake_sequencer (
   logic [5:0] count;
   logic [5:0] last_count;
 
-  // Enable the biases without waiting for the clock
-  assign bias_en = en;
-
   // Synchronise en to clk
   always_ff @(posedge clk or negedge en) begin
     if (!en) enable_sync <= 2'b00;
@@ -33,17 +30,12 @@ module wake_sequencer (
   assign last_count = ((wake_count < MinimumWait) ? MinimumWait : wake_count) - 6'd1;
 
   // Count the wait, then the settling time and the chopper period
-  // The counter restarts at the release, so ready follows four cycles later and chop
-  // toggles every eight cycles from then on. The state is also cleared while the synchroniser
-  // fills, which repeats the reset in hardware and gives a simulator that saw no falling edge
-  // of en (en low from time zero) a known state from the first clock.
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
-      count       <= '0;
-      released    <= 1'b0;
-      ready_state <= 1'b0;
-      chop_state  <= 1'b0;
-    end else if (enable_sync[1]) begin
+  // The counter restarts at the release, so ready follows four cycles later and chop toggles
+  // every eight cycles from then on. Every register clears on the first rising clock edge with
+  // en low or the synchroniser not yet full, so the hold is always taken and released at the
+  // same point of the clock cycle, whatever the phase at which en falls.
+  always_ff @(posedge clk) begin
+    if (en && enable_sync[1]) begin
       if (!released) begin
         if (count == last_count) begin
           released <= 1'b1;
@@ -64,15 +56,18 @@ module wake_sequencer (
     end
   end
 
-  // Force the outputs while en is low
-  // The if form resolves an unknown state to hold high and ready and chop low, which is the
-  // reset state, where a plain assign would pass the unknown on.
+  // Decode the outputs
+  // The biases stay on after en falls until the hold is taken, and the clock gate follows
+  // bias_en. The if form resolves an unknown state after power-on to the power-down state
+  // (hold high, the rest low), where a plain assign would pass the unknown on.
   always_comb begin
-    if (released && en) hold = 1'b0;
+    if (en || released) bias_en = 1'b1;
+    else bias_en = 1'b0;
+    if (released) hold = 1'b0;
     else hold = 1'b1;
-    if (ready_state && en) ready = 1'b1;
+    if (released && ready_state) ready = 1'b1;
     else ready = 1'b0;
-    if (chop_state && en) chop = 1'b1;
+    if (released && chop_state) chop = 1'b1;
     else chop = 1'b0;
   end
 

@@ -128,15 +128,58 @@ def bench_ac(directory):
     return {"f3db_mhz": f3db / 1e6, "ripple_db": ripple, "stopband_db": attenuation}
 
 
-def bench_main(directory, stop):
+def edges(time, value, threshold, start=None, stop=None):
+    """Times at which value crosses threshold, rising (+1) or falling (-1), interpolated."""
+    high = value > threshold
+    places = np.nonzero(high[1:] != high[:-1])[0]
+    found = []
+    for index in places:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = value[index], value[index + 1]
+        moment = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+        if (start is None or moment >= start) and (stop is None or moment <= stop):
+            found.append((moment, 1 if v1 > v0 else -1))
+    return found
+
+
+def first_edge(found, direction, what):
+    for moment, sense in found:
+        if sense == direction:
+            return moment
+    raise MeasureError(f"{what} never {'rises' if direction > 0 else 'falls'}")
+
+
+def logic_figures(time, ready, hold, chop, enable, stop):
+    """Release and ready times after enable, and chop toggles over the last 10 us."""
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not rise")
+    threshold = 0.5 * hold.max()
+    if threshold <= 0:
+        raise MeasureError("hold is never high")
+    release = first_edge(edges(time, hold, threshold, start=enable), -1, "hold")
+    ready_rise = first_edge(edges(time, ready, threshold, start=enable), 1, "ready")
+    toggles = len(edges(time, chop, threshold, start=stop - 10e-6, stop=stop))
+    return {"hold_us": (release - enable) * 1e6, "ready_us": (ready_rise - enable) * 1e6,
+            "chop_toggles": toggles}
+
+
+def bench_main(directory, stop, enable):
     path = os.path.join(directory, "main.txt")
     time, inp = load_transient(path, "v(inp)", "v(inn)")
     _, out = load_transient(path, "v(outp)", "v(outn)")
     gains = {}
-    for freq in (200e3, 3.2e6):
+    for freq in (200e3, 1e6, 3.2e6):
         periods = round(10e-6 * freq)
         gains[freq] = abs(tone(time, out, freq, stop, periods)) / abs(tone(time, inp, freq, stop, periods))
-    return {"pass_db": decibel(gains[200e3]), "reject_db": decibel(gains[200e3] / gains[3.2e6])}
+    figures = {"pass_db": decibel(gains[200e3]), "reject_db": decibel(gains[200e3] / gains[3.2e6]),
+               "corner_db": decibel(gains[1e6] / gains[200e3])}
+
+    names, data = read_table(os.path.join(directory, "main_logic.txt"))
+    time = column(names, data, "time")
+    figures.update(logic_figures(time, column(names, data, "v(ready)"),
+                                 column(names, data, "v(xdut.hold)"),
+                                 column(names, data, "v(xdut.chop)"), enable, stop))
+    return figures
 
 
 def bench_hd3(directory, stop, freq=100e3):
@@ -146,11 +189,57 @@ def bench_hd3(directory, stop, freq=100e3):
     return {"hd3_dbc": decibel(third / first), "out_vpp": 2 * first}
 
 
-def bench_wake(directory, enable, settled, freq=500e3):
+# Designed ladder
+# Doubly terminated third-order elliptic prototype from the ladder's Gm and capacitors, with its
+# -3 dB frequency at 1.000 MHz. corner scales every pole and zero together.
+
+LADDER_GM = 12.5e-6
+LADDER_C1 = LADDER_C3 = 3.48e-12
+LADDER_CL = 2.32e-12
+LADDER_C2 = 0.235e-12
+
+
+def ladder_gain(freq, corner=1.0):
+    s = 2j * math.pi * np.asarray(freq, dtype=float) / corner
+    resistance = 1 / LADDER_GM
+    inductance = LADDER_CL / LADDER_GM ** 2
+    z3 = 1 / (s * LADDER_C3 + 1 / resistance)
+    zseries = 1 / (1 / (s * inductance) + s * LADDER_C2) + z3
+    v1 = (2 / resistance) / (s * LADDER_C1 + 1 / resistance + 1 / zseries)
+    return np.abs(v1 * z3 / zseries)
+
+
+def corner_from_ratio(ratio, high, low):
+    """Corner scale at which the designed ladder passes high against low by ratio."""
+    def excess(corner):
+        return ladder_gain(high, corner) / ladder_gain(low, corner) - ratio
+
+    lower, upper = 0.7, 1.4
+    if excess(lower) * excess(upper) > 0:
+        raise MeasureError(f"a tone ratio of {ratio:.4g} lies outside corners {lower} to {upper}")
+    for _ in range(60):
+        middle = 0.5 * (lower + upper)
+        if excess(lower) * excess(middle) <= 0:
+            upper = middle
+        else:
+            lower = middle
+    return 0.5 * (lower + upper)
+
+
+def bench_wake(directory, enable, settled, low=500e3, high=1e6):
+    """The 500 kHz amplitude 10 us after enable, and the corner then, against their settled values."""
     time, out = load_transient(os.path.join(directory, "wake.txt"), "v(outp)", "v(outn)")
-    early = abs(tone(time, out, freq, enable + 10e-6 + 1 / freq, 1))
-    final = abs(tone(time, out, freq, settled, 4))
-    return {"wake_error_db": abs(decibel(early / final))}
+    early_low = abs(tone(time, out, low, enable + 10e-6 + 1 / low, 1))
+    final_low = abs(tone(time, out, low, settled, 2))
+
+    # Corner from 1 MHz against 500 kHz, two periods centred 10 us after enable
+    early_stop = enable + 11e-6
+    early = corner_from_ratio(abs(tone(time, out, high, early_stop, 2)) / abs(tone(time, out, low, early_stop, 1)),
+                              high, low)
+    final = corner_from_ratio(abs(tone(time, out, high, settled, 4)) / abs(tone(time, out, low, settled, 2)),
+                              high, low)
+    return {"wake_error_db": abs(decibel(early_low / final_low)),
+            "corner_error_pct": abs(early / final - 1) * 100, "corner_settled": final}
 
 
 def main(argv=None):
@@ -162,14 +251,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     print(f"measure {args.bench} in {args.dir}", file=sys.stderr)
-    if args.bench != "ac" and args.stop is None or args.bench == "wake" and args.enable is None:
-        print(f"measure {args.bench}: --stop (and for wake --enable) is needed", file=sys.stderr)
+    if args.bench != "ac" and args.stop is None or args.bench in ("main", "wake") and args.enable is None:
+        print(f"measure {args.bench}: --stop (and for main and wake --enable) is needed", file=sys.stderr)
         return 2
     try:
         if args.bench == "ac":
             figures = bench_ac(args.dir)
         elif args.bench == "main":
-            figures = bench_main(args.dir, args.stop)
+            figures = bench_main(args.dir, args.stop, args.enable)
         elif args.bench == "hd3":
             figures = bench_hd3(args.dir, args.stop)
         else:

@@ -1,0 +1,117 @@
+zamtune hold of the tuning loop through 1 ms of power-down
+
+* Timing
+* en falls at a chosen eighth of the clock cycle, and the clock stops 1 us later.
+.param fall_phase=0
+.param tfall={12.01u + fall_phase*31.25n}
+.param tenable=1013u
+
+* Supply
+vdd vdd 0 {vdd}
+
+* Enable, power-down and enable again
+venable enable_source 0 pwl(0 0 0.2u 0 0.202u {vdd} {tfall} {vdd} {tfall+2n} 0 {tenable} 0 {tenable+2n} {vdd})
+renable enable_source en 1k
+iref vdd ibias pwl(0 0 0.2u 0 0.202u 10u {tfall} 10u {tfall+2n} 0 {tenable} 0 {tenable+2n} 10u)
+
+* Clock, stopped through the power-down
+vclocklock clock_lock 0 pulse(0 {vdd} 10n 2n 2n 123n 250n 52)
+vclockwake clock_source clock_lock pulse(0 {vdd} {tenable+10n} 2n 2n 123n 250n)
+rclock clock_source clk 1k
+
+* Wake count of 8
+vcounthigh count_high 0 dc {vdd}
+vcountlow count_low 0 dc 0
+rcount0 count_low wc0 1k
+rcount1 count_low wc1 1k
+rcount2 count_low wc2 1k
+rcount3 count_high wc3 1k
+rcount4 count_low wc4 1k
+rcount5 count_low wc5 1k
+
+* Tuning loop with its ladder load
+* The ladder's inputs rest at vcm. Its triode gates load vc, and their leakage moves the floating
+* group of x, vc_int and vc in power-down.
+rinp vcm inp 1k
+rinn vcm inn 1k
+.include ip/ladder.sp
+.include ip/tuning.sp
+.include ip/zamtune.sp
+.include ip/wake_sequencer_cosim.sp
+xdut vdd 0 inp inn outp outn vcm ibias clk en wc0 wc1 wc2 wc3 wc4 wc5 ready zamtune
+cloadp outp 0 200f
+cloadn outn 0 200f
+cready ready 0 50f
+
+* Start near the lock
+* 0.17 V across Cint is close to the locked value at every corner, so the loop settles in a few us.
+.ic v(xdut.vc_int)=0.81 v(xdut.xtuning.x)=0.64 v(xdut.vc)=0.81
+
+.options method=gear reltol=1e-4
+
+.control
+save en xdut.hold xdut.act vcm xdut.vc_int xdut.vc xdut.xtuning.x
+set xtrtol=7
+tran 10n 1017u 0 50n
+let tenable = 1013e-6
+let held = v(xdut.vc_int) - v(xdut.xtuning.x)
+let vc_rel = v(xdut.vc) - v(vcm)
+
+* Locked, eight clock cycles before en falls
+meas tran locked_v avg held from=10.01u to=12.01u
+meas tran locked_vc avg vc_rel from=10.01u to=12.01u
+let locked_mv = locked_v*1000
+echo "locked_mv = $&locked_mv"
+
+* Hold taken
+meas tran t_hold when v(xdut.hold)=0.6 rise=1 from=11.9u
+let t_read = t_hold + 20n
+meas tran hold_v find held at=$&t_read
+let hold_mv = hold_v*1000
+let phase_error_mv = abs(hold_v - locked_v)*1000
+echo "hold_mv = $&hold_mv"
+echo "phase_error_mv = $&phase_error_mv"
+
+* Biases off
+meas tran t_off when v(xdut.act)=0.6 fall=1 from=11.9u
+let t_read = t_off + 200n
+meas tran off_v find held at=$&t_read
+let off_mv = off_v*1000
+echo "off_mv = $&off_mv"
+
+* After 1 ms of power-down
+let t_read = tenable - 10n
+meas tran down_v find held at=$&t_read
+meas tran down_x find v(xdut.xtuning.x) at=$&t_read
+let down_mv = down_v*1000
+let droop_mv = abs(down_v - hold_v)*1000
+echo "down_mv = $&down_mv"
+echo "floating_x_v = $&down_x"
+echo "droop_mv = $&droop_mv"
+
+* Enable, x restored and release
+meas tran t_restored when v(xdut.xtuning.x)=v(vcm) cross=1 from=$&tenable
+let restored_us = (t_restored - tenable)*1e6
+let t_read = t_restored + 10n
+meas tran restored_v find held at=$&t_read
+let restored_mv = restored_v*1000
+echo "restored_us = $&restored_us"
+echo "restored_mv = $&restored_mv"
+meas tran t_release when v(xdut.hold)=0.6 fall=1 from=$&tenable
+let release_us = (t_release - tenable)*1e6
+let t_read = t_release - 10n
+meas tran release_v find held at=$&t_read
+meas tran release_vc find vc_rel at=$&t_read
+let release_mv = release_v*1000
+let release_error_mv = abs(release_v - locked_v)*1000
+let vc_error_mv = abs(release_vc - locked_vc)*1000
+echo "release_us = $&release_us"
+echo "release_mv = $&release_mv"
+echo "release_error_mv = $&release_error_mv"
+echo "vc_error_mv = $&vc_error_mv"
+
+set wr_singlescale
+set wr_vecnames
+wrdata hold.txt v(en) v(xdut.hold) v(xdut.act) v(vcm) v(xdut.vc_int) v(xdut.vc) v(xdut.xtuning.x)
+.endc
+.end

@@ -11,7 +11,7 @@ YOSYS ?= yosys
 RTL := rtl/wake_sequencer.sv
 OUT := build/rtl
 
-.PHONY: all cosim synth setup pytest main signoff test clean
+.PHONY: all cosim synth setup pytest main hold-phases signoff test clean
 
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -30,6 +30,12 @@ pytest: setup
 # Run the whole circuit at typical and print its figures
 main: setup all
 	signoff sim signoff/zamtune.toml main --corner tt
+
+# Sweep the en-fall phase of the hold bench over one clock cycle at 105 C
+# CI runs the worst phase only, which benches/hold.sp and benches/wake.sp take as fall_phase.
+hold-phases: all
+	signoff sim signoff/zamtune.toml hold --corner tt,ss_hot,ff_hot -j 3 \
+	  --at temp=105 --at fall_phase=0,1,2,3,4,5,6,7 --out build/signoff/hold_phases
 
 # Run every sign-off configuration
 signoff: all

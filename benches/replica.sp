@@ -13,8 +13,7 @@ rinp vcm rinp 1k
 rinn vcm rinn 1k
 
 * Replica with its output chopper
-.param chopstate=0
-vchop chopsource 0 {chopstate*vdd}
+vchop chopsource 0 dc 0
 xbufchop chop chopsource vdd 0 sg13g2_buf_1
 xinvchop chopb chop vdd 0 sg13g2_inv_1
 xreplica vdd 0 rinp rinn routp routn vcfix vcm vbn vbp vbc gm_cell
@@ -34,7 +33,7 @@ vhigh high 0 {vdd}
 vlow low 0 0
 xbufhold hold low vdd 0 sg13g2_buf_1
 xbufholdb holdb high vdd 0 sg13g2_buf_1
-xhold vdd 0 x xs vcm hold holdb act actb hold_switch
+xhold vdd 0 x xs vcm hold holdb act actb hold_switch units=1
 vsum x vcm 0
 
 * Control voltage
@@ -43,12 +42,13 @@ vcsource vcsource 0 0.85
 xrf vcsource vcfix 0 rppd w=0.5u l=615u
 
 .control
-save vsum#branch b vcm
+save vsum#branch b vcm vdd
 op
 let ix0 = i(vsum)
 print v(b) v(vcm)
-alterparam chopstate=1
-reset
+* Swap the chopper
+let supply = v(vdd)
+alter vchop = $&supply
 op
 let ix1 = i(vsum)
 print v(b) v(vcm)

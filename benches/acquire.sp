@@ -35,6 +35,11 @@ cladder vc 0 1.2p
 * Zero charge on Cint: the summing node, the integrator output and the filter all start together.
 .ic v(xtuning.x)=0.64 v(vc_int)=0.64 v(vc)=0.64
 
+* Clock-low state of the phase generator as the first Newton guess
+.nodeset v(ph1)=0 v(ph1b)={vdd} v(ph2)={vdd} v(ph2b)=0
++ v(xphase.set1b)={vdd} v(xphase.slow1)={vdd} v(xphase.del1b)={vdd}
++ v(xphase.set2b)=0 v(xphase.slow2)=0 v(xphase.del2b)=0 v(xphase.clkb)={vdd}
+
 .options method=gear reltol=1e-4
 .control
 save vc vc_int vcm xtuning.x

@@ -42,6 +42,11 @@ cready ready 0 50f
 * Empty hold: no charge on Cint
 .ic v(xdut.vc_int)=0.6 v(xdut.xtuning.x)=0.6
 
+* Clock-low state of the phase generator as the first Newton guess
+.nodeset v(xdut.ph1)=0 v(xdut.ph1b)={vdd} v(xdut.ph2)={vdd} v(xdut.ph2b)=0
++ v(xdut.xphase.set1b)={vdd} v(xdut.xphase.slow1)={vdd} v(xdut.xphase.del1b)={vdd}
++ v(xdut.xphase.set2b)=0 v(xdut.xphase.slow2)=0 v(xdut.xphase.del2b)=0 v(xdut.xphase.clkb)={vdd}
+
 .options method=gear reltol=1e-4
 
 .control

@@ -47,23 +47,28 @@ xcint x vc_int cap_cmim w=115.4u l=115.4u ; 20 pF, top plate on the summing node
 xcintb vc_int vss cparasitic c=2p
 
 * Ripple filter
-xrf1 vc_int rf1 vss rppd w=0.5u l=153.8u
+* The filter is cut from vc_int in power-down. The ladder's gate leakage (nanoamperes at 105 C)
+* then pulls only vc down, and not the floating pair of x and vc_int, whose fall would move the
+* charge on Cint through the parasitics of x.
+xfilter vc_int actb rf0 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; PMOS only, so that it stays off with vc far below vc_int
+xrf1 rf0 rf1 vss rppd w=0.5u l=153.8u
 xrf2 rf1 rf2 vss rppd w=0.5u l=153.8u
 xrf3 rf2 rf3 vss rppd w=0.5u l=153.8u
 xrf4 rf3 vc vss rppd w=0.5u l=153.8u ; 320k in all
 xcf vc vss cap_cmim w=57.68u l=57.68u ; 5 pF, pole at 100 kHz
 
-* Filter bypass in hold
-* In power-down the ladder's gate leakage (nanoamperes at 105 C) pulls vc, vc_int and x down
-* together, which keeps the charge on Cint but leaves vc 0.2 V low at enable. The bypass lets vc
-* follow vc_int as soon as x is restored, instead of through the 1.6 us filter.
-xbypn vc_int hold vc vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbypp vc_int holdb vc vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 20k at the held vc, so the OTA sees Cf through it
+* Filter bypass in powered hold
+* vc has sunk in power-down. The bypass brings it back to vc_int within a fraction of a us of
+* enable, instead of through the 1.6 us filter.
+xbypassgate bypassb hold act vdd vss sg13g2_nand2_1
+xbypass vc_int bypassb vc vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 20k at the held vc, so the OTA sees Cf through it
 
 * Wire loads
 xcp1 x vss cparasitic c=5f
 xcp2 xs vss cparasitic c=5f
 xcp9 xsc vss cparasitic c=5f
+xcp10 rf0 vss cparasitic c=2f
+xcp11 bypassb vss cparasitic c=1f
 xcp3 b vss cparasitic c=10f
 xcp4 rinp vss cparasitic c=2f
 xcp5 rinn vss cparasitic c=2f

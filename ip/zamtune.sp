@@ -10,10 +10,21 @@ xclkgate clkg clk bias_en vdd vss sg13g2_and2_1
 * Sequencer
 xsequencer vdd vss clkg en wc0 wc1 wc2 wc3 wc4 wc5 bias_en_raw hold_raw chop_raw ready_raw wake_sequencer
 
+* Delay the hold and bias_en
+* The sequencer moves both on a rising clock edge. About 30 ns later the vc_int sawtooth crosses
+* its mean, so the hold is taken and released there. bias_en takes the same delay, so the biases
+* still fall four delay cells after the hold rises.
+xholddelayr hold_raw hold_slow vss rppd w=0.5u l=154u ; 80k
+xholddelayc hold_slow vss cap_cmim w=18.26u l=18.26u ; 0.5 pF, 28 ns to the buffer threshold
+xholdsquare hold_late hold_slow vdd vss sg13g2_buf_1
+xbiasdelayr bias_en_raw bias_slow vss rppd w=0.5u l=154u
+xbiasdelayc bias_slow vss cap_cmim w=18.26u l=18.26u
+xbiassquare bias_late bias_slow vdd vss sg13g2_buf_1
+
 * Buffer the control outputs
-xbufbias bias_en bias_en_raw vdd vss sg13g2_buf_1
-xbufhold hold hold_raw vdd vss sg13g2_buf_1
-xinvhold holdb hold_raw vdd vss sg13g2_inv_1
+xbufbias bias_en bias_late vdd vss sg13g2_buf_1
+xbufhold hold hold_late vdd vss sg13g2_buf_1
+xinvhold holdb hold_late vdd vss sg13g2_inv_1
 xbufchop chop chop_raw vdd vss sg13g2_buf_1
 xinvchop chopb chop_raw vdd vss sg13g2_inv_1
 xbufready ready ready_raw vdd vss sg13g2_buf_2
@@ -38,4 +49,6 @@ xwholdb holdb vss cparasitic c=3f
 xwchop chop vss cparasitic c=3f
 xwchopb chopb vss cparasitic c=3f
 xwbias bias_en vss cparasitic c=3f
+xwholdlate hold_late vss cparasitic c=2f
+xwbiaslate bias_late vss cparasitic c=2f
 .ends zamtune

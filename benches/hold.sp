@@ -3,8 +3,8 @@ zamtune hold of the tuning loop through 1 ms of power-down
 * Timing
 * en falls at a chosen eighth of the clock cycle, and the clock stops 1 us later.
 .param fall_phase=0
-.param tfall={12.01u + fall_phase*31.25n}
-.param tenable=1013u
+.param tfall={30.01u + fall_phase*31.25n}
+.param tenable=1031u
 
 * Supply
 vdd vdd 0 {vdd}
@@ -15,7 +15,7 @@ renable enable_source en 1k
 iref vdd ibias pwl(0 0 0.2u 0 0.202u 10u {tfall} 10u {tfall+2n} 0 {tenable} 0 {tenable+2n} 10u)
 
 * Clock, stopped through the power-down
-vclocklock clock_lock 0 pulse(0 {vdd} 10n 2n 2n 123n 250n 52)
+vclocklock clock_lock 0 pulse(0 {vdd} 10n 2n 2n 123n 250n 124)
 vclockwake clock_source clock_lock pulse(0 {vdd} {tenable+10n} 2n 2n 123n 250n)
 rclock clock_source clk 1k
 
@@ -44,7 +44,8 @@ cloadn outn 0 200f
 cready ready 0 50f
 
 * Start near the lock
-* 0.17 V across Cint is close to the locked value at every corner, so the loop settles in a few us.
+* 0.17 V across Cint is near the locked value at every corner. The reference string still takes
+* about 20 us to settle under its switched load, and the loop follows it.
 .ic v(xdut.vc_int)=0.81 v(xdut.xtuning.x)=0.64 v(xdut.vc)=0.81
 
 * Clock-low state of the phase generator as the first Newton guess
@@ -57,19 +58,19 @@ cready ready 0 50f
 .control
 save en xdut.hold xdut.act vcm xdut.vc_int xdut.vc xdut.xtuning.x
 set xtrtol=7
-tran 10n 1017u 0 50n
-let tenable = 1013e-6
+tran 10n 1035u 0 50n
+let tenable = 1031e-6
 let held = v(xdut.vc_int) - v(xdut.xtuning.x)
 let vc_rel = v(xdut.vc) - v(vcm)
 
 * Locked, eight clock cycles before en falls
-meas tran locked_v avg held from=10.01u to=12.01u
-meas tran locked_vc avg vc_rel from=10.01u to=12.01u
+meas tran locked_v avg held from=28.01u to=30.01u
+meas tran locked_vc avg vc_rel from=28.01u to=30.01u
 let locked_mv = locked_v*1000
 echo "locked_mv = $&locked_mv"
 
 * Hold taken
-meas tran t_hold when v(xdut.hold)=0.6 rise=1 from=11.9u
+meas tran t_hold when v(xdut.hold)=0.6 rise=1 from=29.9u
 let t_read = t_hold + 20n
 meas tran hold_v find held at=$&t_read
 let hold_mv = hold_v*1000
@@ -78,7 +79,7 @@ echo "hold_mv = $&hold_mv"
 echo "phase_error_mv = $&phase_error_mv"
 
 * Biases off
-meas tran t_off when v(xdut.act)=0.6 fall=1 from=11.9u
+meas tran t_off when v(xdut.act)=0.6 fall=1 from=29.9u
 let t_read = t_off + 200n
 meas tran off_v find held at=$&t_read
 let off_mv = off_v*1000

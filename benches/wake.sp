@@ -3,8 +3,8 @@ zamtune wake-up after 1 ms of power-down
 * Timing
 * en falls at a chosen eighth of the clock cycle, and the clock stops 1 us later.
 .param wake_count=63 fall_phase=0
-.param tfall={12.01u + fall_phase*31.25n}
-.param tenable=1013u
+.param tfall={30.01u + fall_phase*31.25n}
+.param tenable=1031u
 
 * Supply
 vdd vdd 0 {vdd}
@@ -15,7 +15,7 @@ renable enable_source en 1k
 iref vdd ibias pwl(0 0 0.2u 0 0.202u 10u {tfall} 10u {tfall+2n} 0 {tenable} 0 {tenable+2n} 10u)
 
 * Clock, stopped through the power-down
-vclocklock clock_lock 0 pulse(0 {vdd} 10n 2n 2n 123n 250n 52)
+vclocklock clock_lock 0 pulse(0 {vdd} 10n 2n 2n 123n 250n 124)
 vclockwake clock_source clock_lock pulse(0 {vdd} {tenable+10n} 2n 2n 123n 250n)
 rclock clock_source clk 1k
 
@@ -53,7 +53,8 @@ cloadn outn 0 200f
 cready ready 0 50f
 
 * Start near the lock
-* 0.17 V across Cint is close to the locked value at every corner, so the loop settles in a few us.
+* 0.17 V across Cint is near the locked value at every corner. The reference string still takes
+* about 20 us to settle under its switched load, and the loop follows it.
 .ic v(xdut.vc_int)=0.81 v(xdut.xtuning.x)=0.64 v(xdut.vc)=0.81
 
 * Clock-low state of the phase generator as the first Newton guess
@@ -66,17 +67,17 @@ cready ready 0 50f
 .control
 save inp inn outp outn ready xdut.vc_int xdut.vc xdut.hold vcm xdut.vsp xdut.vsn xdut.vdp xdut.vdn xdut.xtuning.x
 set xtrtol=7
-tran 10n 1043u 0 50n
+tran 10n 1061u 0 50n
 
 * Step at the hold release, cycle means on either side
-meas tran release when v(xdut.hold)=0.6 fall=1 from=1013u
+meas tran release when v(xdut.hold)=0.6 fall=1 from=1031u
 let before_start = release - 250n
 let after_stop = release + 500n
 let after_start = release + 250n
 meas tran vc_before avg v(xdut.vc_int) from=$&before_start to=$&release
 meas tran vc_after avg v(xdut.vc_int) from=$&after_start to=$&after_stop
 let vc_step_mv = abs(vc_after - vc_before) * 1000
-let release_us = (release - 1013e-6) * 1e6
+let release_us = (release - 1031e-6) * 1e6
 echo "vc_step_mv = $&vc_step_mv"
 echo "release_us = $&release_us"
 

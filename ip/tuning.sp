@@ -34,8 +34,12 @@ xcout4p b chopb routn vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd
 xcb b vss cap_cmim w=37.18u l=37.18u ; 2.08 pF
 
 * SC resistor and hold
-xsc vdd vss vsp vsn vcm xs ph1 ph1b ph2 ph2b sc_resistor
-xhold vdd vss x xs vcm hold holdb act actb hold_switch
+* The SC resistor and the replica reach x through hold switches of their own. Through a shared
+* switch the replica's 2.5 uA would leave the top plate a few millivolts from x at the end of
+* every transfer.
+xsc vdd vss vsp vsn vcm xsc ph1 ph1b ph2 ph2b sc_resistor
+xholdsc vdd vss x xsc vcm hold holdb act actb hold_switch units=4
+xholdreplica vdd vss x xs vcm hold holdb act actb hold_switch units=1
 
 * Integrator
 xota vdd vss vcm x vc_int vbo act actb miller_ota
@@ -43,15 +47,28 @@ xcint x vc_int cap_cmim w=115.4u l=115.4u ; 20 pF, top plate on the summing node
 xcintb vc_int vss cparasitic c=2p
 
 * Ripple filter
-xrf1 vc_int rf1 vss rppd w=0.5u l=153.8u
+* The filter is cut from vc_int in power-down. The ladder's gate leakage (nanoamperes at 105 C)
+* then pulls only vc down, and not the floating pair of x and vc_int, whose fall would move the
+* charge on Cint through the parasitics of x.
+xfilter vc_int actb rf0 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; PMOS only, so that it stays off with vc far below vc_int
+xrf1 rf0 rf1 vss rppd w=0.5u l=153.8u
 xrf2 rf1 rf2 vss rppd w=0.5u l=153.8u
 xrf3 rf2 rf3 vss rppd w=0.5u l=153.8u
 xrf4 rf3 vc vss rppd w=0.5u l=153.8u ; 320k in all
 xcf vc vss cap_cmim w=57.68u l=57.68u ; 5 pF, pole at 100 kHz
 
+* Filter bypass in powered hold
+* vc has sunk in power-down. The bypass brings it back to vc_int within a fraction of a us of
+* enable, instead of through the 1.6 us filter.
+xbypassgate bypassb hold act vdd vss sg13g2_nand2_1
+xbypass vc_int bypassb vc vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 20k at the held vc, so the OTA sees Cf through it
+
 * Wire loads
 xcp1 x vss cparasitic c=5f
 xcp2 xs vss cparasitic c=5f
+xcp9 xsc vss cparasitic c=5f
+xcp10 rf0 vss cparasitic c=2f
+xcp11 bypassb vss cparasitic c=1f
 xcp3 b vss cparasitic c=10f
 xcp4 rinp vss cparasitic c=2f
 xcp5 rinn vss cparasitic c=2f

@@ -11,13 +11,16 @@ YOSYS ?= yosys
 RTL := rtl/wake_sequencer.sv
 OUT := build/rtl
 
-.PHONY: all cosim synth setup pytest main signoff test clean
+.PHONY: all cosim synth gds layout rules setup pytest main signoff test clean
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+LAYOUT_OUT := build/layout
+GDS := $(LAYOUT_OUT)/gm_cell.gds
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: cosim synth
+all: cosim synth gds
 
 # Install the Python packages that the measurements and tests import
 setup:
@@ -38,8 +41,25 @@ signoff: all
 	  signoff run $$config || exit 1; \
 	done
 
+# Measure LU.b and the wide-metal spacing on every drawn GDS
+rules: gds
+	@for gds in $(LAYOUT_OUT)/*.gds; do \
+	  $(PYTHON_EXE) tools/rules.py $$gds || exit 1; \
+	done
+
 # Build from source, then the tests and the sign-off
-test: all pytest signoff
+test: all pytest rules signoff
+
+gds: $(GDS)
+
+# Draw the gm cell, and render the committed picture
+$(GDS): layout/gm_cell.py ip/gm_cell.sp
+	@mkdir -p $(LAYOUT_OUT)
+	@$(PYTHON_EXE) layout/gm_cell.py --gds $@
+
+layout:
+	@mkdir -p $(LAYOUT_OUT)
+	@$(PYTHON_EXE) layout/gm_cell.py --gds $(GDS) --png layout/gm_cell.png
 
 cosim: $(OUT)/wake_sequencer.vvp
 
@@ -101,4 +121,4 @@ $(OUT)/wake_sequencer.sp: $(OUT)/wake_sequencer_gates.v $(OUT)/cell_stubs.v
 
 # Leave the sign-off runs alone
 clean:
-	rm -rf $(OUT)
+	rm -rf $(OUT) $(LAYOUT_OUT)

@@ -391,7 +391,9 @@ def main():
 
     # Write the GDS
     os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    builder.layout.write(args.gds)
+    options = pya.SaveLayoutOptions()
+    options.write_timestamp = False
+    builder.layout.write(args.gds, options)
     box = top.dbbox()
     print("gm_cell: %.1f x %.1f um, %d tracks, written to %s" % (box.width(), box.height(), len(nets), args.gds))
     if args.png:

@@ -33,8 +33,6 @@ xdeg sp sn vss rppd w=0.5u l=450u ; 231k, sets Gm near 0.55 of nominal with the 
 * about 0.9 degrees at 1 MHz near the tuned vc. The halves face opposite ways to balance the bottom plates.
 xleada sp sn cap_cmim w=4.03u l=4.03u ; 25 fF
 xleadb sn sp cap_cmim w=4.03u l=4.03u
-xbleada sn vss cparasitic c=2.5f
-xbleadb sp vss cparasitic c=2.5f
 
 * Triode stack
 * Thirty short devices in series act as one of w/l 0.37 that keeps the short-channel threshold.
@@ -95,19 +93,5 @@ xcmdiode cmf cmf vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 xcmdummy cmfd cmfd vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same size as the diode, so the sense drains sit at equal voltages
 xinjp cp cmf vdd vdd sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA at balance, range 0 to 10 uA
 xinjn cn cmf vdd vdd sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* Wire loads
-xwoutp outp vss cparasitic c=5f
-xwoutn outn vss cparasitic c=5f
-xwcp cp vss cparasitic c=3f
-xwcn cn vss cparasitic c=3f
-xwdp dp vss cparasitic c=2f
-xwdn dn vss cparasitic c=2f
-xwsp sp vss cparasitic c=3f
-xwsn sn vss cparasitic c=3f
-xwcmf cmf vss cparasitic c=3f
-xwcmfd cmfd vss cparasitic c=2f
-xwsensea sensea vss cparasitic c=2f
-xwsenseb senseb vss cparasitic c=2f
 
 .ends gm_cell

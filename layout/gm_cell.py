@@ -31,9 +31,12 @@ GATE_OFFSET = 0.75
 FINGER_MAX = 10.0
 TRACK_WIDTH = {"vdd": 0.8, "vss": 0.8}
 SIGNAL_TRACK = 0.30
-TRACK_SPACE = 0.50
+TRACK_SPACE = 0.80
+# Nets of one half that share a track with their mirror image
+SHARED_TRACKS = {"outn": "outp", "cn": "cp", "senseb": "sensea"}
 RPPD_LEG_SPACE = 0.18
-RPPD_BEND_LENGTH = 1.245
+RPPD_BENDS = 6
+RPPD_KAPPA = 1.85
 
 # Floorplan, from the axis outward on the left half
 # Each entry pairs a left device with its mirror image on the right.
@@ -163,14 +166,17 @@ class Builder:
             terminals.append((x, y, net))
         return cell, terminals, top
 
-    # Draw the degeneration resistor with its heads facing the channel
-    def resistor(self, name, width, length, legs, nets, strap):
+    # Draw the degeneration resistor with its legs along x
+    # The legs are sized from the kit model's length, (b + 1) l + (2 weff / kappa + ps) b, so the
+    # extracted resistor simulates at the schematic's value. The LVS match counts about 1.25 um for
+    # each bend, which is 0.5 um more than the model, so b stays at 6 to keep the match within 1%.
+    def resistor(self, name, width, length, bends, nets, strap):
         cell = self.layout.create_cell(name)
-        # Shorten the legs by what the extraction counts in each bend, so the extracted length is the schematic's.
-        leg = round((length - RPPD_BEND_LENGTH * (legs - 1)) / legs, 2)
-        device = self.pcell("rppd", {"w": text_um(width), "l": text_um(leg), "b": str(legs - 1),
+        per_bend = 2 * (width + 0.006) / RPPD_KAPPA + RPPD_LEG_SPACE
+        leg = round((length - per_bend * bends) / (bends + 1), 2)
+        device = self.pcell("rppd", {"w": text_um(width), "l": text_um(leg), "b": str(bends),
                                      "ps": text_um(RPPD_LEG_SPACE)})
-        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(pya.DTrans.R90)))
         heads = [box for box in self.shapes_of(cell, "Metal1")]
         terminals = []
         for head, net in zip(sorted(heads, key=lambda box: box.left), nets):
@@ -286,9 +292,13 @@ def main():
     nets.append("vdd")
     track_y, y = {}, channel_bottom
     for net in nets:
+        if net in SHARED_TRACKS:
+            continue
         width = TRACK_WIDTH.get(net, SIGNAL_TRACK)
         track_y[net] = y + width / 2
         y += width + TRACK_SPACE
+    for net, partner in SHARED_TRACKS.items():
+        track_y[net] = track_y[partner]
     channel_top = y + 0.5
 
     # Place the triode stack and its ties on the axis
@@ -312,9 +322,8 @@ def main():
 
     # Place the degeneration resistor above the stack
     degeneration = devices["xdeg"]
-    legs = 2 * math.ceil((2 * column_half + 1.0) / (2 * (um(degeneration["params"]["w"]) + RPPD_LEG_SPACE)))
     resistor, terms, _ = builder.resistor("degeneration", um(degeneration["params"]["w"]), um(degeneration["params"]["l"]),
-                                          legs, degeneration["nodes"][:2], "Metal4")
+                                          RPPD_BENDS, degeneration["nodes"][:2], "Metal4")
     box = resistor.dbbox()
     base = channel_top + stack_height + 1.2 + 0.3 - box.bottom
     top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(pya.DVector(-box.center().x, base))))
@@ -355,7 +364,6 @@ def main():
             terminals_top += [(x + x0, y + channel_top, net) for x, y, net in terms]
         builder.box(top, "NWell", min(side * (well_start - 0.6), side * (extent + 1.6)), channel_top - 0.8,
                     max(side * (well_start - 0.6), side * (extent + 1.6)), channel_top + group_height + 0.8)
-    top_half = extent + 1.6
 
     # Route the straps and tracks
     # Bottom straps run on Metal2 and top straps on Metal4, so they never meet; the tracks are Metal3.
@@ -369,18 +377,23 @@ def main():
         builder.rect(top, "Via3", x, track_y[net], VIA, VIA)
         builder.rect(top, "Metal4", x, track_y[net], *PAD)
         reach.setdefault(net, []).append(x)
-    label_x = -max(bottom_half, top_half) - 1.0
     for net in nets:
         xs = reach.get(net, [])
         if len(xs) < 2 and net not in ports:
             raise SystemExit("error: net %s reaches fewer than two terminals" % net)
-        left = min(xs + [label_x]) - 0.4 if net in ports else min(xs) - 0.4
-        right = max(xs) + 0.4
+        left, right = min(xs) - 0.4, max(xs) + 0.4
+        if net in ports and right - left < 2.0:
+            right = left + 2.0
         width = TRACK_WIDTH.get(net, SIGNAL_TRACK)
         builder.box(top, "Metal3", left, track_y[net] - width / 2, right, track_y[net] + width / 2)
         if net in ports:
             layer = builder.layout.layer(LAYERS["Metal3"][0], LABEL_DATATYPE)
             top.shapes(layer).insert(pya.DText(net, pya.DTrans(pya.DVector(left + 0.2, track_y[net]))))
+
+    # Check that shared tracks stay apart
+    for net, partner in SHARED_TRACKS.items():
+        if max(reach[partner]) + 1.8 > min(reach[net]):
+            raise SystemExit("error: nets %s and %s overlap on their shared track" % (partner, net))
 
     # Check strap spacing
     for group in (terminals_bottom, terminals_top):
@@ -395,7 +408,7 @@ def main():
     options.write_timestamp = False
     builder.layout.write(args.gds, options)
     box = top.dbbox()
-    print("gm_cell: %.1f x %.1f um, %d tracks, written to %s" % (box.width(), box.height(), len(nets), args.gds))
+    print("gm_cell: %.1f x %.1f um, %d tracks, written to %s" % (box.width(), box.height(), len(set(track_y.values())), args.gds))
     if args.png:
         write_png(args.gds, args.png)
 

@@ -93,6 +93,10 @@ def triode_chain(devices):
         chain.append(step[0])
     if node != "sn":
         raise SystemExit("error: the triode stack does not end at sn")
+    sizes = {(members[name]["params"]["w"], members[name]["params"]["l"], members[name]["params"].get("m", "1"))
+             for name in chain}
+    if len(sizes) != 1 or next(iter(sizes))[2] != "1":
+        raise SystemExit("error: the triode stack is drawn as one row of equal single devices, not %s" % sorted(sizes))
     return chain
 
 

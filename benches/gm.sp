@@ -37,13 +37,23 @@ xfree vdd 0 inq inqb ofp ofn vc vcm vbn vbp vbc gm_cell
 cofp ofp 0 1p
 cofn ofn 0 1p
 
+* Large-signal transfer, outputs held at vcm
+vlin lin 0 dc 0
+elinp linp vcm lin 0 0.5
+elinn linn vcm lin 0 -0.5
+rlinp linp inl 1k
+rlinn linn inlb 1k
+xlin vdd 0 inl inlb ol olb vc vcm vbn vbp vbc gm_cell
+vol ol vcm 0
+volb olb vcm 0
+
 * Differential output resistance, inputs at vcm and outputs at vcm +-5 mV
 xout vdd 0 inq inqb oq oqb vc vcm vbn vbp vbc gm_cell
 voq oq vcm 5m
 voqb oqb vcm -5m
 
 .control
-save vopos#branch voneg#branch vonp#branch vonn#branch voq#branch voqb#branch vdd vc vcm ofp ofn
+save vopos#branch voneg#branch vonp#branch vonn#branch voq#branch voqb#branch vol#branch volb#branch vdd vc vcm ofp ofn
 echo "gm: sweeping vc"
 dc vctl 0.4 1.32 0.002
 let gm = (vonp#branch - vopos#branch + voneg#branch - vonn#branch) / 0.04
@@ -58,5 +68,26 @@ meas dc gm_top_us find gmus at=$&vtop
 meas dc vc_nominal find v(vc) when gmus=12.5
 meas dc gm_rout find gmrout at=$&vc_nominal
 meas dc cm_offset_mv find cmerror at=$&vc_nominal
+
+* Estimate HD3 at the tuned vc
+* The odd part of the DC transfer is sampled at 30, 60 and 90 degrees of a 100 mV peak
+* differential sine, and a twelve-point DFT gives the first and third harmonics.
+echo "gm: sweeping the input at the tuned vc"
+alter vctl dc = $&vc_nominal
+dc vlin -0.1 0.1 0.001
+let iout = vol#branch - volb#branch
+meas dc ipos1 find iout at=0.05
+meas dc ineg1 find iout at=-0.05
+meas dc ipos2 find iout at=0.0866025
+meas dc ineg2 find iout at=-0.0866025
+meas dc ipos3 find iout at=0.1
+meas dc ineg3 find iout at=-0.1
+let half = (ipos1 - ineg1) / 2
+let near = (ipos2 - ineg2) / 2
+let peak = (ipos3 - ineg3) / 2
+let first = (half + sqrt(3) * near + peak) / 3
+let third = (2 * half - peak) / 3
+let hd3_cell_dbc = 20 * log10(abs(third / first))
+print hd3_cell_dbc
 .endc
 .end

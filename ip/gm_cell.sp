@@ -35,44 +35,28 @@ xleada sp sn cap_cmim w=4.03u l=4.03u ; 25 fF
 xleadb sn sp cap_cmim w=4.03u l=4.03u
 
 * Triode stack
-* Thirty short devices in series act as one of w/l 0.37 that keeps the short-channel threshold.
-* The stack is then still off at vc = vcm, where its Vgs equals that of the input pair.
-xtri1 sp vc tri1 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri2 tri1 vc tri2 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri3 tri2 vc tri3 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri4 tri3 vc tri4 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri5 tri4 vc tri5 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri6 tri5 vc tri6 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri7 tri6 vc tri7 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri8 tri7 vc tri8 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri9 tri8 vc tri9 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri10 tri9 vc tri10 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri11 tri10 vc tri11 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri12 tri11 vc tri12 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri13 tri12 vc tri13 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri14 tri13 vc tri14 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri15 tri14 vc tri15 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri16 tri15 vc tri16 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri17 tri16 vc tri17 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri18 tri17 vc tri18 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri19 tri18 vc tri19 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri20 tri19 vc tri20 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri21 tri20 vc tri21 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri22 tri21 vc tri22 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri23 tri22 vc tri23 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri24 tri23 vc tri24 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri25 tri24 vc tri25 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri26 tri25 vc tri26 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri27 tri26 vc tri27 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri28 tri27 vc tri28 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri29 tri28 vc tri29 vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtri30 tri29 vc sn vss sg13_lv_nmos w=2u l=0.18u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Twelve short devices in series act as one of w/l 0.37 that keeps the short-channel threshold,
+* so the stack is still nearly off at vc = vcm, where its Vgs equals that of the input pair.
+* Twelve is a compromise. The stack's gate area sets the Gm mismatch of the cell, 1.8% (one sigma)
+* against 1.4% with thirty 2u/0.18u devices, and six devices would give 3.2%.
+xtri1 sp vc tri1 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.8u keeps w/l of the twelve at 0.37
+xtri2 tri1 vc tri2 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xtri3 tri2 vc tri3 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xtri4 tri3 vc tri4 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xtri5 tri4 vc tri5 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xtri6 tri5 vc tri6 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xtri7 tri6 vc tri7 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xtri8 tri7 vc tri8 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xtri9 tri8 vc tri9 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xtri10 tri9 vc tri10 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xtri11 tri10 vc tri11 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xtri12 tri11 vc sn vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * PMOS loads
 xloadp cp vbp vdd vdd sg13_lv_pmos w=10u l=4u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 7.5 uA, three vbp units
 xloadn cn vbp vdd vdd sg13_lv_pmos w=10u l=4u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcpp outp vbc cp vdd sg13_lv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; short for a small Cgs, since cp is in the common-mode loop
-xcpn outn vbc cn vdd sg13_lv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcpp outp vbc cp vdd sg13_lv_pmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; short for a small Cgs, since cp is in the common-mode loop. Six fingers keep Gm·Rout at 160 with 1.08 V at ff and 105 C
+xcpn outn vbc cn vdd sg13_lv_pmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Common-mode sense
 * Each pair compares one output with vcm. Differential swing cancels in the sum of the vcm-side currents.

@@ -34,6 +34,7 @@ SIGNAL_TRACK = 0.30
 TRACK_SPACE = 0.80
 # Nets of one half that share a track with their mirror image
 SHARED_TRACKS = {"outn": "outp", "cn": "cp", "senseb": "sensea"}
+TIE_LENGTH = 2.0
 RPPD_LEG_SPACE = 0.18
 RPPD_BENDS = 6
 RPPD_KAPPA = 1.85
@@ -317,7 +318,7 @@ def main():
     terminals_top += [(x - box.center().x, base - y, net) for x, y, net in terms]
     column_half = box.width() / 2 + 1.0
     for side in (-1, 1):
-        tie, terms, _ = builder.tap("tap_triode_%s" % ("left" if side < 0 else "right"), "ptap1", 0.78, 2.0, "vss", "Metal4",
+        tie, terms, _ = builder.tap("tap_triode_%s" % ("left" if side < 0 else "right"), "ptap1", 0.78, TIE_LENGTH, "vss", "Metal4",
                                     lambda metal: [(metal.center().x, metal.bottom + 0.3)])
         x0 = side * (column_half + 0.39) - 0.39
         top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pya.DVector(x0, channel_top))))
@@ -329,7 +330,7 @@ def main():
     resistor, terms, _ = builder.resistor("degeneration", um(degeneration["params"]["w"]), um(degeneration["params"]["l"]),
                                           RPPD_BENDS, degeneration["nodes"][:2], "Metal4")
     box = resistor.dbbox()
-    base = channel_top + stack_height + 1.2 + 0.3 - box.bottom
+    base = channel_top + max(stack_height, TIE_LENGTH) + 1.5 - box.bottom
     top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(pya.DVector(-box.center().x, base))))
     terminals_top += [(x - box.center().x, y + base, net) for x, y, net in terms]
     column_half = max(column_half, box.width() / 2) + DEVICE_GAP

@@ -11,16 +11,17 @@ YOSYS ?= yosys
 RTL := rtl/wake_sequencer.sv
 OUT := build/rtl
 
-.PHONY: all cosim synth gds layout rules setup pytest main signoff test clean
+.PHONY: all cosim synth gds extracted layout rules setup pytest main signoff test clean
 
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 LAYOUT_OUT := build/layout
 GDS := $(LAYOUT_OUT)/gm_cell.gds
+EXTRACTED := $(LAYOUT_OUT)/gm_cell_extracted.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: cosim synth gds
+all: cosim synth gds extracted
 
 # Install the Python packages that the measurements and tests import
 setup:
@@ -56,6 +57,15 @@ gds: $(GDS)
 $(GDS): layout/gm_cell.py ip/gm_cell.sp
 	@mkdir -p $(LAYOUT_OUT)
 	@$(PYTHON_EXE) layout/gm_cell.py --gds $@
+
+# Extract the gm cell and merge its parallel fingers
+# Magic gives every finger a device of its own, which made the cmfb bench run 2.6 times as long. The merged netlist
+# is the one that signoff checks against the schematic and simulates.
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) ip/gm_cell.sp tools/merge_fingers.py
+	@signoff extract signoff/gm_cell.toml gm_cell -D merged=
+	@$(PYTHON) tools/merge_fingers.py build/extracted/gm_cell.spice $@
 
 layout:
 	@mkdir -p $(LAYOUT_OUT)

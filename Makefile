@@ -11,13 +11,17 @@ YOSYS ?= yosys
 RTL := rtl/wake_sequencer.sv
 OUT := build/rtl
 
-.PHONY: all cosim synth setup pytest main hold-phases signoff test clean
+.PHONY: all cosim synth gds extracted layout rules setup pytest main hold-phases signoff test clean
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+LAYOUT_OUT := build/layout
+GDS := $(LAYOUT_OUT)/gm_cell.gds
+EXTRACTED := $(LAYOUT_OUT)/gm_cell_extracted.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: cosim synth
+all: cosim synth gds extracted
 
 # Install the Python packages that the measurements and tests import
 setup:
@@ -44,8 +48,34 @@ signoff: all
 	  signoff run $$config || exit 1; \
 	done
 
+# Measure LU.b and the wide-metal spacing on every drawn GDS
+rules: gds
+	@for gds in $(LAYOUT_OUT)/*.gds; do \
+	  $(PYTHON_EXE) tools/rules.py $$gds || exit 1; \
+	done
+
 # Build from source, then the tests and the sign-off
-test: all pytest signoff
+test: all pytest rules signoff
+
+gds: $(GDS)
+
+# Draw the gm cell, and render the committed picture
+$(GDS): layout/gm_cell.py ip/gm_cell.sp
+	@mkdir -p $(LAYOUT_OUT)
+	@$(PYTHON_EXE) layout/gm_cell.py --gds $@
+
+# Extract the gm cell and merge its parallel fingers
+# Magic gives every finger a device of its own, which made the cmfb bench run 2.6 times as long. The merged netlist
+# is the one that signoff checks against the schematic and simulates.
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) ip/gm_cell.sp tools/merge_fingers.py
+	@signoff extract signoff/gm_cell.toml gm_cell -D merged=
+	@$(PYTHON) tools/merge_fingers.py build/extracted/gm_cell.spice $@
+
+layout:
+	@mkdir -p $(LAYOUT_OUT)
+	@$(PYTHON_EXE) layout/gm_cell.py --gds $(GDS) --png layout/gm_cell.png
 
 cosim: $(OUT)/wake_sequencer.vvp
 
@@ -107,4 +137,4 @@ $(OUT)/wake_sequencer.sp: $(OUT)/wake_sequencer_gates.v $(OUT)/cell_stubs.v
 
 # Leave the sign-off runs alone
 clean:
-	rm -rf $(OUT)
+	rm -rf $(OUT) $(LAYOUT_OUT)

@@ -69,6 +69,7 @@ let loopdeg = 180/pi*cph(loop)
 meas ac fc_low when loopdb=0
 meas ac phase_low find loopdeg when loopdb=0
 let pm_low_deg = 180 + phase_low
+let pm_low_deg = pm_low_deg - 360 * floor((pm_low_deg + 180) / 360)
 
 * High end of the control range
 alterparam upper=1
@@ -89,8 +90,11 @@ let loopdeg = 180/pi*cph(loop)
 meas ac fc_high when loopdb=0
 meas ac phase_high find loopdeg when loopdb=0
 let pm_high_deg = 180 + phase_high
+let pm_high_deg = pm_high_deg - 360 * floor((pm_high_deg + 180) / 360)
 
 * Report
+* Each margin is wrapped into -180 to 180 degrees, so a loop whose phase has turned past
+* -360 degrees at the crossover reads as unstable.
 let fc_low_mhz = ac2.fc_low/1e6
 let fc_high_mhz = fc_high/1e6
 let pm_low_deg = ac2.pm_low_deg

@@ -49,10 +49,22 @@ echo "startup: biases switch on at 0.5 us"
 tran 5n 10u
 let cmhigh = (v(hp) + v(hn)) / 2
 let cmlow = (v(lp) + v(ln)) / 2
-let errhigh = abs(cmhigh - cmhigh[length(cmhigh) - 1])
-let errlow = abs(cmlow - cmlow[length(cmlow) - 1])
-meas tran endhigh when errhigh=0.01 cross=last
-meas tran endlow when errlow=0.01 cross=last
+let finalhigh = cmhigh[length(cmhigh) - 1]
+let finallow = cmlow[length(cmlow) - 1]
+
+* Find the last time each common mode was 10 mV from its final value
+let endhigh = vecmax(time * (abs(cmhigh - finalhigh) gt 0.01))
+let endlow = vecmax(time * (abs(cmlow - finallow) gt 0.01))
+
+* Count an output that came to rest away from vcm as never settled
+* A common-mode loop of the wrong sign also comes to rest quickly, at a rail.
+let stop = time[length(time) - 1]
+if abs(finalhigh - 0.64) gt 0.05
+  let endhigh = stop
+end
+if abs(finallow - 0.64) gt 0.05
+  let endlow = stop
+end
 let settle_high_us = (endhigh - 0.5u) * 1e6
 let settle_low_us = (endlow - 0.5u) * 1e6
 let settle_us = settle_high_us

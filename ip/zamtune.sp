@@ -21,10 +21,30 @@ xbiasdelayr bias_en_raw bias_slow vss rppd w=0.5u l=154u
 xbiasdelayc bias_slow vss cap_cmim w=18.26u l=18.26u
 xbiassquare bias_late bias_slow vdd vss sg13g2_buf_1
 
+* Force power-down without a clock
+* The sequencer takes the hold only on a clock edge. If the clock stops as en falls, or is absent
+* at power-on, en_slow (en through 400k and 2 pF, about 0.55 us to the buffer threshold at tt and
+* over 0.35 us at every corner) forces the hold and turns the biases off. With the clock running
+* the sequencer has taken the hold within one period, before en_slow arrives. en_fast rises with en,
+* so the biases are not delayed at enable.
+xenr1 en en_mid vss rppd w=0.5u l=385u ; 200k
+xenr2 en_mid en_rc vss rppd w=0.5u l=385u ; 200k
+xenc en_rc vss cap_cmim w=36.5u l=36.5u ; 2 pF
+xensquare en_slow en_rc vdd vss sg13g2_buf_1
+xenfast en_fast en en_slow vdd vss sg13g2_or2_1
+
+* Order the hold and the biases
+* hold_any is hold_late, or high while en_slow is low. The biases fall only once hold_any is high,
+* so a mismatch between the two delays cannot turn the OTA off with x still connected.
+xholdlateb hold_lateb hold_late vdd vss sg13g2_inv_1
+xholdany hold_any hold_lateb en_slow vdd vss sg13g2_nand2_1
+xbiasgate bias_gate bias_late en_fast vdd vss sg13g2_nand2_1
+xbiasany bias_any hold_any bias_gate vdd vss sg13g2_nand2_1
+
 * Buffer the control outputs
-xbufbias bias_en bias_late vdd vss sg13g2_buf_1
-xbufhold hold hold_late vdd vss sg13g2_buf_1
-xinvhold holdb hold_late vdd vss sg13g2_inv_1
+xbufbias bias_en bias_any vdd vss sg13g2_buf_1
+xbufhold hold hold_any vdd vss sg13g2_buf_1
+xinvhold holdb hold_any vdd vss sg13g2_inv_1
 xbufchop chop chop_raw vdd vss sg13g2_buf_1
 xinvchop chopb chop_raw vdd vss sg13g2_inv_1
 xbufready ready ready_raw vdd vss sg13g2_buf_2
@@ -51,4 +71,9 @@ xwchopb chopb vss cparasitic c=3f
 xwbias bias_en vss cparasitic c=3f
 xwholdlate hold_late vss cparasitic c=2f
 xwbiaslate bias_late vss cparasitic c=2f
+xwenrc en_rc vss cparasitic c=2f
+xwenslow en_slow vss cparasitic c=2f
+xwenfast en_fast vss cparasitic c=2f
+xwholdany hold_any vss cparasitic c=2f
+xwbiasany bias_any vss cparasitic c=2f
 .ends zamtune

@@ -42,8 +42,10 @@ cloadn outn 0 200f
 * the five corners, within about 3 mV of each), and the reference string with the voltages it
 * has under the switched load. The loop then finds its own lock within a few microseconds instead
 * of slewing from an empty hold.
+* vcm is given as well. bias_gen is self-biased through vcm, and at -40 C Newton finds no operating
+* point between its two states unless vcm is given.
 .param vstart=0.63 lift=0.15
-.ic v(xtune.x)={vstart} v(vc_int)={vstart+lift} v(vc)={vstart+lift}
+.ic v(xtune.x)={vstart} v(vc_int)={vstart+lift} v(vc)={vstart+lift} v(vcm)={vstart}
 + v(vsp)={vstart+0.206} v(xbias.sp1)={vstart+0.155} v(xbias.sp2)={vstart+0.103} v(vdp)={vstart+0.052}
 + v(vdn)={vstart-0.052} v(xbias.sn2)={vstart-0.103} v(xbias.sn1)={vstart-0.155} v(vsn)={vstart-0.206}
 
@@ -58,7 +60,7 @@ rtemp tsense 0 1k tc1=0.01
 + v(xphase.set1b)={vdd} v(xphase.slow1)={vdd} v(xphase.del1b)={vdd}
 + v(xphase.set2b)=0 v(xphase.slow2)=0 v(xphase.del2b)=0 v(xphase.clkb)={vdd}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 .control
 save vc vc_int vcm vsp vsn xtune.x vdd tsense

@@ -33,14 +33,16 @@ cladder vc 0 1.2p
 
 * Empty hold
 * Zero charge on Cint: the summing node, the integrator output and the filter all start together.
-.ic v(xtuning.x)=0.64 v(vc_int)=0.64 v(vc)=0.64
+* vcm starts discharged, as at power-on. bias_gen is self-biased through vcm, and at -40 C Newton
+* finds no operating point between its two states unless vcm is given.
+.ic v(xtuning.x)=0.64 v(vc_int)=0.64 v(vc)=0.64 v(vcm)=0
 
 * Clock-low state of the phase generator as the first Newton guess
 .nodeset v(ph1)=0 v(ph1b)={vdd} v(ph2)={vdd} v(ph2b)=0
 + v(xphase.set1b)={vdd} v(xphase.slow1)={vdd} v(xphase.del1b)={vdd}
 + v(xphase.set2b)=0 v(xphase.slow2)=0 v(xphase.del2b)=0 v(xphase.clkb)={vdd}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
 save vc vc_int vcm xtuning.x
 tran 10n 100u

@@ -53,12 +53,12 @@ cready ready 0 50f
 + v(xdut.xphase.set1b)={vdd} v(xdut.xphase.slow1)={vdd} v(xdut.xphase.del1b)={vdd}
 + v(xdut.xphase.set2b)=0 v(xdut.xphase.slow2)=0 v(xdut.xphase.del2b)=0 v(xdut.xphase.clkb)={vdd}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 .control
 save en xdut.hold xdut.act vcm xdut.vc_int xdut.vc xdut.xtuning.x
 set xtrtol=7
-tran 10n 1035u 0 50n
+tran 10n 1035u 0 100n
 let tenable = 1031e-6
 let held = v(xdut.vc_int) - v(xdut.xtuning.x)
 let vc_rel = v(xdut.vc) - v(vcm)

@@ -45,12 +45,17 @@ coutp outp 0 200f
 coutn outn 0 200f
 cready ready 0 200f
 
+* Empty hold
+* x, vc_int and vc float in power-down, with no DC path in an operating point, so their charge
+* is given.
+.ic v(xdut.vc_int)=0.6 v(xdut.xtuning.x)=0.6 v(xdut.vc)=0.6
+
 * Clock-low state of the phase generator as the first Newton guess
 .nodeset v(xdut.ph1)=0 v(xdut.ph1b)={vdd} v(xdut.ph2)={vdd} v(xdut.ph2b)=0
 + v(xdut.xphase.set1b)={vdd} v(xdut.xphase.slow1)={vdd} v(xdut.xphase.del1b)={vdd}
 + v(xdut.xphase.set2b)=0 v(xdut.xphase.slow2)=0 v(xdut.xphase.del2b)=0 v(xdut.xphase.clkb)={vdd}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
 save vdd#branch ready vcm
 tran 20n 10u

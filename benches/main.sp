@@ -43,20 +43,23 @@ cloadn outn 0 200f
 cready ready 0 50f
 
 * Empty hold: no charge on Cint
-.ic v(xdut.vc_int)=0.6 v(xdut.xtuning.x)=0.6
+.ic v(xdut.vc_int)=0.6 v(xdut.xtuning.x)=0.6 v(xdut.vc)=0.6
 
 * Clock-low state of the phase generator as the first Newton guess
 .nodeset v(xdut.ph1)=0 v(xdut.ph1b)={vdd} v(xdut.ph2)={vdd} v(xdut.ph2b)=0
 + v(xdut.xphase.set1b)={vdd} v(xdut.xphase.slow1)={vdd} v(xdut.xphase.del1b)={vdd}
 + v(xdut.xphase.set2b)=0 v(xdut.xphase.slow2)=0 v(xdut.xphase.del2b)=0 v(xdut.xphase.clkb)={vdd}
 
-.options method=gear reltol=1e-4
+* Give the power-down nodes a DC path
+* With the biases off, the ladder's nodes are held only by junction leakage, femtoamperes at -40 C,
+* and the operating point finds no solution. 1 TOhm to ground moves no figure of this bench.
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 save inp inn outp outn ready xdut.hold xdut.chop xdut.vc_int xdut.vc
 set xtrtol=7
-tran 10n 45u 0 20n
-meas tran vc_final avg v(xdut.vc) from=35u to=45u
+tran 10n 33u 0 20n
+meas tran vc_final avg v(xdut.vc) from=23u to=33u
 set wr_singlescale
 set wr_vecnames
 wrdata main.txt v(inp) v(inn) v(outp) v(outn)

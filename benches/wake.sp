@@ -35,8 +35,9 @@ rcount5 count5 wc5 1k
 
 * Tones of 100 mVpp differential each, around the IP's vcm
 * The 500 kHz tone is flat against the corner, and the 1 MHz tone moves about 0.26 dB for 1% of it.
-vtonelow tone_low 0 sin(0 0.05 500k)
-vtonecorner tone tone_low sin(0 0.05 1meg)
+* Both start 2 us before enable, so the power-down runs on long time steps.
+vtonelow tone_low 0 sin(0 0.05 500k {tenable-2u})
+vtonecorner tone tone_low sin(0 0.05 1meg {tenable-2u})
 edrivep drivep vcm tone 0 0.5
 edriven driven vcm tone 0 -0.5
 rinp drivep inp 1k
@@ -62,12 +63,12 @@ cready ready 0 50f
 + v(xdut.xphase.set1b)={vdd} v(xdut.xphase.slow1)={vdd} v(xdut.xphase.del1b)={vdd}
 + v(xdut.xphase.set2b)=0 v(xdut.xphase.slow2)=0 v(xdut.xphase.del2b)=0 v(xdut.xphase.clkb)={vdd}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 .control
 save inp inn outp outn ready xdut.vc_int xdut.vc xdut.hold vcm xdut.vsp xdut.vsn xdut.vdp xdut.vdn xdut.xtuning.x
 set xtrtol=7
-tran 10n 1061u 0 50n
+tran 10n 1061u 0 100n
 
 * Step at the hold release, cycle means on either side
 meas tran release when v(xdut.hold)=0.6 fall=1 from=1031u

@@ -11,7 +11,7 @@ YOSYS ?= yosys
 RTL := rtl/wake_sequencer.sv
 OUT := build/rtl
 
-.PHONY: all cosim synth gds extracted layout rules setup pytest main hold-phases signoff test clean
+.PHONY: all cosim synth gds extracted layout rules setup pytest main hold-phases crossings signoff test clean
 
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
@@ -40,6 +40,11 @@ main: setup all
 hold-phases: all
 	signoff sim signoff/zamtune.toml hold --corner tt,ss_hot,ff_hot -j 3 \
 	  --at temp=105 --at fall_phase=0,1,2,3,4,5,6,7 --out build/signoff/hold_phases
+
+# Run the block benches at the crossings of the supply, temperature and passive ranges
+crossings: all
+	$(PYTHON) tools/crossings.py gm cmfb integrator vcm_buffer startup bias_startup replica \
+	  --table build/crossings/table.rst
 
 # Run every sign-off configuration
 signoff: all

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 # Conditions between the locked corners
@@ -36,6 +37,50 @@ def bench_post(bench):
             post = re.search(r'^post\s*=\s*"([^"]+)"', block, re.M)
             return post.group(1) if post else None
     raise SystemExit(f"crossings: no bench {bench} in {CONFIG}")
+
+
+def rows():
+    """Return the rows of the configuration and its include, by figure."""
+    config = tomllib.loads(Path(CONFIG).read_text())
+    found = list(config.get("spec", []))
+    if "include" in config:
+        found += tomllib.loads(Path(config["include"]).read_text()).get("spec", [])
+    by_figure = {}
+    for row in found:
+        if row.get("samples") or row.get("stretch"):
+            continue
+        by_figure.setdefault(row["figure"], []).append(row)
+    return by_figure
+
+
+def judge(row, value):
+    """Return met or missed for a value against a row's limits."""
+    low, high = row.get("min"), row.get("max")
+    if low is not None and value < low or high is not None and value > high:
+        return "missed"
+    return "met"
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{unit}"
+    if low is not None:
+        return f"at least {low:g}{unit}"
+    return f"at most {high:g}{unit}"
+
+
+def write_table(path, entries, command):
+    """Write the judged figures as a reStructuredText list table."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Crossing",
+             "     - Figure", "     - Value", "     - Limit", "     - Status"]
+    for entry in entries:
+        lines.append(f"   * - {entry[0]}")
+        lines.extend(f"     - {cell}" for cell in entry[1:])
+    lines += ["", f"Written by ``{command}``.", ""]
+    Path(path).write_text("\n".join(lines))
+    print(f"crossings: table written to {path}", flush=True)
 
 
 def typical_deck(bench):
@@ -106,10 +151,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("benches", nargs="+")
     parser.add_argument("--only", nargs="*", choices=sorted(CROSSINGS))
+    parser.add_argument("--table", help="write the judged figures here as a list table")
     args = parser.parse_args()
     names = args.only or list(CROSSINGS)
+    by_figure = rows()
 
     failures = 0
+    misses = 0
+    entries = []
     for bench in args.benches:
         post = bench_post(bench)
         source = typical_deck(bench)
@@ -117,14 +166,25 @@ def main():
             figures, error = run_crossing(bench, source, name, CROSSINGS[name], post)
             process, vdd, temp, passives = CROSSINGS[name]
             where = f"{bench} {name} ({process}, {vdd} V, {temp} C, {passives})"
+            conditions = f"{process}, {vdd} V, {temp} C, {passives}"
             if figures is None:
                 failures += 1
                 print(f"crossing {where}: FAILED, {error}", flush=True)
-            else:
-                shown = ", ".join(f"{key}={value:.4g}" for key, value in figures.items())
-                print(f"crossing {where}: {shown}", flush=True)
-    print(f"crossings: {failures} runs failed")
-    return 1 if failures else 0
+                entries.append((bench, f"{name} ({conditions})", "all", "no result", "", error))
+                continue
+            shown = ", ".join(f"{key}={value:.4g}" for key, value in figures.items())
+            print(f"crossing {where}: {shown}", flush=True)
+            for key, value in figures.items():
+                for row in by_figure.get(f"{bench}.{key}", []):
+                    status = judge(row, value)
+                    misses += status == "missed"
+                    print(f"crossing {where}: row {row['name']} {status}, {value:.4g}", flush=True)
+                    entries.append((bench, f"{name} ({conditions})", f"{row['name']} ({key})",
+                                    f"{value:.4g}", limit_text(row), status))
+    if args.table:
+        write_table(args.table, entries, "python3 tools/crossings.py " + " ".join(sys.argv[1:]))
+    print(f"crossings: {failures} runs failed, {misses} row figures missed")
+    return 1 if failures or misses else 0
 
 
 if __name__ == "__main__":

@@ -38,16 +38,16 @@ cloadn outn 0 200f
 .param vladder=0.8
 
 * Lock start
-* Cint starts with the charge that the loop settles to at this supply and temperature (a fit to
-* the five corners, within about 3 mV of each), and the reference string with the voltages it
-* has under the switched load. The loop then finds its own lock within a few microseconds instead
-* of slewing from an empty hold.
+* Cint starts with the charge that the loop settles to at this supply and temperature, a fit to
+* 24 us locks at the five corners within 0.2 mV of each. The reference string starts with the
+* voltages it has under the switched load. The loop then finds its own lock within a few
+* microseconds instead of slewing from an empty hold.
 * vcm is given as well. bias_gen is self-biased through vcm, and at -40 C Newton finds no operating
 * point between its two states unless vcm is given.
 .param vstart=0.63 lift=0.15
 .ic v(xtune.x)={vstart} v(vc_int)={vstart+lift} v(vc)={vstart+lift} v(vcm)={vstart}
-+ v(vsp)={vstart+0.206} v(xbias.sp1)={vstart+0.155} v(xbias.sp2)={vstart+0.103} v(vdp)={vstart+0.052}
-+ v(vdn)={vstart-0.052} v(xbias.sn2)={vstart-0.103} v(xbias.sn1)={vstart-0.155} v(vsn)={vstart-0.206}
++ v(vsp)={vstart+0.103} v(xbias.sp1)={vstart+0.078} v(xbias.sp2)={vstart+0.052} v(vdp)={vstart+0.026}
++ v(vdn)={vstart-0.026} v(xbias.sn2)={vstart-0.052} v(xbias.sn1)={vstart-0.078} v(vsn)={vstart-0.103}
 
 * Temperature sense for the lock start
 itemp 0 tsense dc 1m
@@ -70,7 +70,7 @@ echo "noise: operating point for the lock start"
 op
 let supply = v(vdd) - 1.2
 let celsius = (v(tsense) - 1) / 0.01
-let lift_start = 0.1529 - 0.348 * supply + 4.26e-4 * celsius - 8.82e-4 * supply * celsius
+let lift_start = 0.1378 - 0.290 * supply + 3.97e-4 * celsius - 7.58e-4 * supply * celsius
 let vcm_start = v(vcm)
 alterparam vstart = $&vcm_start
 alterparam lift = $&lift_start

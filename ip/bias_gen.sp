@@ -66,7 +66,7 @@ xcvcm vcm vss cap_cmim w=58u l=58u ; 5 pF, the gm cell cascode gates add about 3
 * Each end recharges through 160k into 10 pF, slow against the clock, so it ramps almost linearly
 * and the value that the SC resistor samples stays near the mean that the replica sees at the taps.
 * The residue is a fixed ratio error of about -1% in the sampled 4 dV at tt.
-xmstrtop vsp pbias vdd vdd sg13_lv_pmos w=2u l=4u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 4 uA, about 103 mV of dV under the switched load
+xmstrtop vsp pbias vdd vdd sg13_lv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA, about 53 mV of dV under the switched load, so the replica works near its small-signal Gm
 xru1 vsp sp1 vss rppd w=0.5u l=78u
 xru2 sp1 sp2 vss rppd w=0.5u l=78u
 xru3 sp2 vdp vss rppd w=0.5u l=78u
@@ -75,7 +75,7 @@ xru5 vcm vdn vss rppd w=0.5u l=78u
 xru6 vdn sn2 vss rppd w=0.5u l=78u
 xru7 sn2 sn1 vss rppd w=0.5u l=78u
 xru8 sn1 vsn vss rppd w=0.5u l=78u
-xmstrbot vsn ibias vss vss sg13_lv_nmos w=1u l=4u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 uA
+xmstrbot vsn ibias vss vss sg13_lv_nmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA
 
 * String end decoupling
 * The SC resistor takes its ph1 charge from vsp into vcm and gives its ph2 charge to vsn, so vsp is

@@ -19,7 +19,7 @@ xcin4p rinn chopb vdp vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd
 * Chop the replica output
 * With vdp on the positive input, routn carries +2 Gm dV once the common-mode loop has balanced b,
 * so routn goes to the summing side while chop is low.
-xcout1n xs chopb routn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the input switches, since it carries the 2.5 uA into x
+xcout1n xs chopb routn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the input switches, since it carries the 1.3 uA into x
 xcout1p xs chop routn vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcout2n b chopb routp vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcout2p b chop routp vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -33,9 +33,19 @@ xcout4p b chopb routn vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd
 * sees the load it has in the ladder.
 xcb b vss cap_cmim w=37.18u l=37.18u ; 2.08 pF
 
+* Park b in powered hold
+* In power-down b sinks with the replica's outputs, and the replica's low-gain CMFB took over 2 us
+* to bring it back, whose charge then went into x at the release (a 38 mV dip of vc_int - x at
+* wake_count 8). Tied to vcm in powered hold, b starts each release about 40 mV from its
+* operating point, and vc_int - x dips by about 6 mV instead.
+xbtie btie holdb actb vdd vss sg13g2_nor2_1
+xbtieinv btieb btie vdd vss sg13g2_inv_1
+xbtien b btie vcm vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbtiep b btieb vcm vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * SC resistor and hold
 * The SC resistor and the replica reach x through hold switches of their own. Through a shared
-* switch the replica's 2.5 uA would leave the top plate a few millivolts from x at the end of
+* switch the replica's 1.3 uA would leave the top plate a few millivolts from x at the end of
 * every transfer.
 xsc vdd vss vsp vsn vcm xsc ph1 ph1b ph2 ph2b sc_resistor
 xholdsc vdd vss x xsc vcm hold holdb act actb hold_switch units=4
@@ -70,6 +80,8 @@ xcp9 xsc vss cparasitic c=5f
 xcp10 rf0 vss cparasitic c=2f
 xcp11 bypassb vss cparasitic c=1f
 xcp3 b vss cparasitic c=10f
+xcp12 btie vss cparasitic c=1f
+xcp13 btieb vss cparasitic c=1f
 xcp4 rinp vss cparasitic c=2f
 xcp5 rinn vss cparasitic c=2f
 xcp6 routp vss cparasitic c=3f

@@ -36,10 +36,10 @@ main: setup all
 	signoff sim signoff/zamtune.toml main --corner tt
 
 # Sweep the en-fall phase of the hold bench over one clock cycle at 105 C
-# CI runs the worst phase only, which benches/hold.sp and benches/wake.sp take as fall_phase.
+# CI runs one phase, which benches/hold.sp and benches/wake.sp take as tfall.
 hold-phases: all
 	signoff sim signoff/zamtune.toml hold --corner tt,ss_hot,ff_hot -j 3 \
-	  --at temp=105 --at fall_phase=0,1,2,3,4,5,6,7 --out build/signoff/hold_phases
+	  --at temp=105 --at tfall=30.01u,30.04125u,30.0725u,30.10375u,30.135u,30.16625u,30.1975u,30.22875u --out build/signoff/hold_phases
 
 # Run the block benches at the crossings of the supply, temperature and passive ranges
 crossings: all

@@ -28,8 +28,9 @@ xinvhold holdb hold vdd 0 sg13g2_inv_1
 xtuning vdd 0 vc vc_int vcm vbn vbp vbc vbo vdp vdn vsp vsn ph1 ph1b ph2 ph2b hold holdb chop chopb act actb tuning
 
 * Ladder load on vc
-* The gates of the 30-device triode stacks in the eight ladder units, about 150 fF per unit.
-cladder vc 0 1.2p
+* The gates of the twelve-device triode stacks in the eight ladder units, with their wiring in the
+* extracted cell, about 40 fF per unit.
+cladder vc 0 0.32p
 
 * Empty hold
 * Zero charge on Cint: the summing node, the integrator output and the filter all start together.

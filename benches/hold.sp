@@ -1,9 +1,9 @@
 zamtune hold of the tuning loop through 1 ms of power-down
 
 * Timing
-* en falls at a chosen eighth of the clock cycle, and the clock stops 1 us later.
-.param fall_phase=0
-.param tfall={30.01u + fall_phase*31.25n}
+* en falls at tfall, and the clock stops 1 us later. make hold-phases moves tfall over one clock
+* cycle in eighths.
+.param tfall=30.01u
 .param tenable=1031u
 
 * Supply
@@ -30,11 +30,15 @@ rcount4 count_low wc4 1k
 rcount5 count_low wc5 1k
 
 * Tuning loop with its ladder load
-* The ladder's inputs rest at vcm. Its triode gates load vc, and their leakage moves the floating
-* group of x, vc_int and vc in power-down.
+* The ladder is left out, and its twelve-device triode stacks load vc with about 40 fF per unit.
+* In power-down vc is cut from vc_int, so the stacks' gate leakage does not reach the held charge.
+.subckt ladder vdd vss inp inn outp outn vc vcm vbn vbp vbc
+cload vc vss 0.32p
+rloadp outp vcm 100k
+rloadn outn vcm 100k
+.ends ladder
 rinp vcm inp 1k
 rinn vcm inn 1k
-.include ip/ladder.sp
 .include ip/tuning.sp
 .include ip/zamtune.sp
 .include ip/wake_sequencer_cosim.sp

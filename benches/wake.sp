@@ -1,9 +1,10 @@
 zamtune wake-up after 1 ms of power-down
 
 * Timing
-* en falls at a chosen eighth of the clock cycle, and the clock stops 1 us later.
-.param wake_count=63 fall_phase=0
-.param tfall={30.01u + fall_phase*31.25n}
+* en falls at tfall, and the clock stops 1 us later. make hold-phases moves tfall over one clock
+* cycle in eighths.
+.param wake_count=63
+.param tfall=30.01u
 .param tenable=1031u
 
 * Supply

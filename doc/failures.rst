@@ -142,11 +142,17 @@ Whole circuit
 -------------
 
 No operating point at ss_cold
-   The whole-circuit decks (main, hd3) and the noise deck stop at ss_cold with "Transient op
-   failed, timestep too small" before the first time point, with the IP in power-down, the
-   empty hold set by .ic and the bench references at zero. The noise deck stops the same way
-   at ff_cold. The cause is not isolated yet, and the rows stand in signoff/pending with
-   this reason.
+   The whole-circuit decks (main, hd3), the acquire deck and the noise deck stopped at ss_cold
+   with "Transient op failed, timestep too small" before the first time point, and every node
+   of the failed iteration read nan. Three causes were found by removing one part at a time
+   from copies of the decks at ss_cold. bias_gen is self-biased through vcm, and with vcm left
+   free the acquire deck failed even with no other initial condition; with vcm given it ran.
+   In the ac deck, which starts powered, the charge on Cint given by .ic failed the same way
+   until vcm was given as well. In the whole-circuit decks the ladder in power-down has nodes
+   held only by junction leakage; the deck ran with the ladder replaced by resistors, and with
+   rshunt = 1 TOhm. The ac, noise and acquire decks now give vcm, and main and hd3 run with
+   rshunt. A supply ramp from 0 V failed at the enable edge instead, and raising itl1,
+   gminsteps and srcsteps did not help.
 
 Ladder corner pulled by the common-mode offset
    The first ac run at tt gave 0.91 MHz. The ladder's nodes sat 21 mV above vcm, because the
@@ -159,11 +165,10 @@ Ladder corner pulled by the common-mode offset
    0.98 MHz.
 
 Wake runs voided after the deck's reset
-   The wake deck resets the circuit after the transient to take two operating points of a
-   spare gm cell pair. After that reset the d_cosim sequencer reports mismatched port counts
-   (8/0 and 4/0), and signoff voids the whole run, although the deck printed every figure.
-   The corner error it printed (2.5 to 4.8%) is also over the 1.5% budget, with vc_int
-   165 to 195 mV away from its locked value just after enable. Both stand in signoff/pending.
+   The wake deck reset the circuit after the transient to take two operating points of a
+   spare gm cell pair. After that reset the d_cosim sequencer reported mismatched port counts
+   (8/0 and 4/0), and signoff voided the whole run. The corner is now measured in the same
+   transient from a 1 MHz tone against a 500 kHz tone, with no reset.
 
 Small-signal analyses with the references off
    The ac and noise benches start ibias and bias_en from zero so that the lock begins in
@@ -172,7 +177,44 @@ Small-signal analyses with the references off
    switches both sources fully on before the operating point.
 
 ready not seen in the co-simulated run
-   In the first main run at tt, a measure of ready crossing 0.6 V found no crossing in 60 us,
-   although the loop locked. With the synthesised sequencer the idd bench sees ready rise at
-   3.26 us. The measure was dropped from main, and the cause in the co-simulated view is not
-   found yet. It stands in signoff/pending.
+   In the first main run at tt, ready never crossed 0.6 V in 60 us. The sequencer was never
+   reset at power-on, because en started low with no falling edge, and Icarus held every
+   register unknown. Every register now clears on a clock edge with en low or the
+   synchroniser not full, and the outputs decode an unknown state to the power-down state.
+   main at tt now sees hold fall 2.29 us and ready rise 3.26 us after enable, and chop toggle
+   every 2 us.
+
+Wake-up kicked by the replica's free node
+   At wake_count 8 the wake deck gave a corner error of 3.5% and a 8.8 mV step of vc_int at
+   the release (tt, 105 C). A deck with 20 us of power-down and the replica's nodes saved
+   showed the cause. In power-down the free node b sank to 275 mV below vcm, and the replica's
+   low-gain CMFB brought it back only slowly; at the release it was still 190 mV from its
+   operating point, and the charge that restored it went into x as well, so vc_int - x dipped
+   by 38 mV. b is now tied to vcm in powered hold.
+
+Corner spread from the replica's secant Gm
+   The replica measured its Gm with dV = 106 mV at its input, its secant Gm, while the ladder
+   works at its small-signal Gm. The two part by an amount that follows the cell's third-order
+   term, which changes sign and size over the corners, and f3db spread from 0.966 (ss_hot) to
+   1.047 MHz (ff_hot). With the string current halved (dV = 53 mV) two ac runs gave 0.990 and
+   1.031 MHz.
+
+Lock start fit out of date
+   The fit that predicts the locked charge for the ac and noise decks was made for the
+   thirty-device triode stack. With the twelve-device stack it was 27 mV high at ss_hot, and
+   the ac deck's vc still drifted 9.6 mV over the last 4 us of its 10 us lock. It was fitted
+   again to 24 us locks at the five corners, within 0.2 mV of each.
+
+Noise read from the wrong plot
+   The noise deck took its integrated noise from the plot noise2, and after the lock, the
+   operating points and the reset that plot held the spectrum instead, so the run gave no
+   value. The deck now reads the current plot after the analysis.
+
+Supply current deck with no operating point
+   Once the ripple filter was cut from vc_int in power-down, vc had no DC path in the idd
+   deck's operating point at tt, and the deck stopped. vc is now given with the empty hold.
+
+Phase sweep refused by signoff
+   The hold and wake decks took the phase at which en falls as a parameter used only inside
+   another .param, which signoff refuses for a swept parameter. The make target now sweeps
+   the time tfall directly.

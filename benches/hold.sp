@@ -2,17 +2,19 @@ zamtune hold of the tuning loop through 1 ms of power-down
 
 * Timing
 * en falls at tfall, and the clock stops 1 us later. make hold-phases moves tfall over one clock
-* cycle in eighths.
-.param tfall=30.01u
+* cycle in eighths; tfall is the phase that held the charge farthest from its locked mean there.
+.param tfall=30.04125u
 .param tenable=1031u
 
 * Supply
 vdd vdd 0 {vdd}
 
 * Enable, power-down and enable again
+* The reference current stays on for 1 us after en falls, because the hold is taken on the
+* next clock edge, with the biases still running.
 venable enable_source 0 pwl(0 0 0.2u 0 0.202u {vdd} {tfall} {vdd} {tfall+2n} 0 {tenable} 0 {tenable+2n} {vdd})
 renable enable_source en 1k
-iref vdd ibias pwl(0 0 0.2u 0 0.202u 10u {tfall} 10u {tfall+2n} 0 {tenable} 0 {tenable+2n} 10u)
+iref vdd ibias pwl(0 0 0.2u 0 0.202u 10u {tfall+1u} 10u {tfall+1.002u} 0 {tenable} 0 {tenable+2n} 10u)
 
 * Clock, stopped through the power-down
 vclocklock clock_lock 0 pulse(0 {vdd} 10n 2n 2n 123n 250n 124)

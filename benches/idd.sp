@@ -5,17 +5,20 @@ Supply current, active and power-down
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Enable, then power-down at tdown
+* Enable, power-down at tdown with the clock running, enable again, and power-down at tstop
 * Each input has 1 kOhm of source and 1 pF of pin.
-ven ensrc 0 pwl(0 0 0.1u 0 0.102u {vdd} {tdown} {vdd} {tdown+2n} 0)
+.param tstop=16.02u
+ven ensrc 0 pwl(0 0 0.1u 0 0.102u {vdd} {tdown} {vdd} {tdown+2n} 0 11u 0 11.002u {vdd} {tstop} {vdd} {tstop+2n} 0)
 ren ensrc en 1k
 cen en 0 1p
 
-* Reference current from the supply, switched with en
-iib vdd ibias pwl(0 0 0.1u 0 0.102u 10u {tdown} 10u {tdown+2n} 0)
+* Reference current from the supply, off 1 us after en falls
+iib vdd ibias pwl(0 0 0.1u 0 0.102u 10u {tdown+1u} 10u {tdown+1.002u} 0 11u 0 11.002u 10u {tstop+1u} 10u {tstop+1.002u} 0)
 
-* Clock keeps running through power-down
-vclk clksrc 0 pulse(0 {vdd} 10n 2n 2n 123n 250n)
+* Clock
+* It runs through the first power-down. Its last rising edge comes 10 ns before the second
+* power-down and it stops low 50 ns after it, so the sequencer never sees en low on a clock edge.
+vclk clksrc 0 pulse(0 {vdd} 10n 2n 2n 123n 250n 65)
 rclk clksrc clk 1k
 cclk clk 0 1p
 
@@ -55,10 +58,10 @@ cready ready 0 200f
 + v(xdut.xphase.set1b)={vdd} v(xdut.xphase.slow1)={vdd} v(xdut.xphase.del1b)={vdd}
 + v(xdut.xphase.set2b)=0 v(xdut.xphase.slow2)=0 v(xdut.xphase.del2b)=0 v(xdut.xphase.clkb)={vdd}
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 .control
-save vdd#branch ready vcm
-tran 20n 10u
+save vdd#branch ready vcm xdut.hold
+tran 20n 20u
 
 * Average over whole clock periods
 meas tran iactive avg vdd#branch from=4u to=6u
@@ -67,6 +70,12 @@ let active_ua = abs(iactive)*1e6
 let powerdown_ua = abs(idown)*1e6
 echo "active_ua = $&active_ua"
 echo "powerdown_ua = $&powerdown_ua"
+
+* Power-down with the clock stopped
+meas tran idown_stopped avg vdd#branch from=19u to=20u
+meas tran hold_stopped find v(xdut.hold) at=19u
+let stopped_ua = abs(idown_stopped)*1e6
+echo "powerdown_stopped_ua = $&stopped_ua"
 
 * Check that the circuit woke
 meas tran vcm_v avg v(vcm) from=4u to=6u

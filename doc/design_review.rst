@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification, the plan and the locked limits. They worked concrete cases by hand and
 reported faults that they could show. A second reading of the plan later added the cases
-S1 to S4. The table keeps each finding with its failing case, its severity, the fix and the
+S1 to S4. V1 to V12 come from runs and a reading of the netlists of the first whole circuit.
+The changes that they brought to the hold and the tuning loop were written up as a changed
+plan and reviewed by one reviewer who had only the specification and that plan, which added
+V13 to V18. The table keeps each finding with its failing case, its severity, the fix and the
 test or run that covers it. Status says whether that test exists in this tree (built) or is
 still to come, and where it stands in signoff/pending.
 
@@ -112,3 +115,113 @@ still to come, and where it stands in signoff/pending.
      - breaks f3db on the extracted core
      - The ladder is to be listed as a drawn block of kind analog, with the ac bench on its extracted netlist.
      - still to come, listed in signoff/pending
+   * - V1
+     - No operating point at the cold corners. The ac deck locked at ss_cold and then failed in the operating point after its reset, and the whole-circuit decks stopped in their first operating point at ss_cold (ff_cold for noise).
+     - breaks every row at ss_cold
+     - Three causes were found. bias_gen is self-biased through vcm (the cascode of its PMOS reference has its gate on vcm), so at -40 C Newton finds neither of its two states unless vcm is given. The phase generator's cross-coupled gates need their clock-low state as a nodeset. In power-down the ladder's nodes are held only by femtoamperes of junction leakage. The ac, noise and acquire decks give vcm its starting value, every deck with phase_gen gives the clock-low state, and main and hd3 run with rshunt = 1 TOhm. No device was added on the hold's leakage path, and hold and wake, which measure it, run at 105 C without rshunt.
+     - every row at every corner in CI
+   * - V2
+     - The wake-up missed its corner although the charge on Cint was kept. In power-down x, vc_int and the filtered vc sank with vcm, vc then recharged through the 320 kOhm filter after enable, and the loop answered the lagging vc, about 4% of corner 10 us after enable.
+     - breaks wake_corner
+     - A PMOS cuts the ripple filter from vc_int in power-down, so the ladder's gate leakage pulls only vc. A bypass PMOS across the filter, on in powered hold, brings vc back to vc_int within a fraction of a microsecond of enable.
+     - hold bench (project row hold_droop, at tt, ss_hot and ff_hot) and wake (wake_corner at wake_count 63)
+   * - V3
+     - main passed with the loop dead, since 200 kHz lies in the ripple band and 3.2 MHz deep in the stopband.
+     - breaks the function while the rows pass
+     - main adds a 1 MHz tone and prints its gain against the 200 kHz tone, the time at which ready rises and the chop toggles in the last 10 us.
+     - project rows main_corner, main_ready and main_chop at every corner
+   * - V4
+     - The wake rows were blind (the 500 kHz tone moves 0.04 dB over a 5% corner) and void (the reset for the spare-pair measurement ended d_cosim).
+     - breaks the function while the rows pass
+     - The wake bench measures the corner 10 us after enable from a 1 MHz tone against a 500 kHz tone, in the same transient as the settled corner, with no reset.
+     - wake_corner and wake_corner_count8 at tt, ss_hot and ff_hot
+   * - V5
+     - The held charge followed the phase of the 24 mV sawtooth at which en fell, up to 12 mV from its mean.
+     - breaks wake_corner
+     - The sequencer takes the hold on a rising clock edge, and an 80 kOhm and 0.5 pF delay (28 ns at tt) places it where the sawtooth crosses its mean. dV was later halved (V8), which halves the sawtooth.
+     - make hold-phases (eight en-fall phases over one clock cycle), recorded in doc/hold_phases.rst
+   * - V6
+     - CI took 64 minutes on 8 cores, and the main run alone 804 s of CPU.
+     - misses the CI budget
+     - The triode stack went from thirty devices to twelve with the gm bench figures kept, the transients run at reltol 1e-3, main and hd3 stop at 33 us, the wake tones start 2 us before enable so the power-down runs on long steps, and each wake_count runs once.
+     - CI wall and CPU time, printed by .ci/run and kept in the README
+   * - V7
+     - The vcm buffer is a feedback amplifier with no stability row.
+     - risks every row
+     - A loop-gain bench breaks the buffer's loop at its input with its real load (decoupling, every gm cell's cascode gates and the SC resistor's sampling phase).
+     - project row vcm_buffer_stability at every corner, and the crossings
+   * - V8
+     - No margin on the corner. f3db ran from 0.979 MHz (tt) to 1.050 MHz (ff_hot).
+     - breaks f3db at a corner and f3db_mismatch
+     - The replica measured its secant Gm at dV = 100 mV, which parts from the ladder's small-signal Gm by an amount that follows the cell's third-order term over the corners. Halving dV (the string current from 4 to 2 uA) halved the spread in two ac runs (ss_hot 0.966 to 0.990 MHz, ff_hot 1.047 to 1.031 MHz). The ac and noise decks' lock start was fitted again to the new lock.
+     - f3db at every corner and f3db_mismatch at ten samples
+   * - V9
+     - The co-simulated sequencer was never reset at power-on, so hold read low from enable and ready never rose in the first lock.
+     - breaks the function
+     - Every register clears on a rising clock edge with en low or the synchroniser not full, and the outputs decode an unknown state to the power-down state. en_slow (V13) forces the hold and the biases off from power-on whatever the registers hold.
+     - main_ready and main_chop at every corner. The Icarus reset test comes with the sequencer's own benches
+   * - V10
+     - The SC resistor's packets passed through the hold switch, whose on-resistance left the top plate 2 to 12 mV from x at the end of each transfer (+0.5 to +3% on Gm).
+     - breaks f3db at ss_cold
+     - The SC resistor and the replica reach x through hold switches of their own.
+     - f3db at every corner
+   * - V11
+     - bias_gen's currents sagged at ss_cold, because the NMOS reference's feed had 0.19 V of Vsd.
+     - costs f3db margin
+     - The feed's cascode has its gate on vss, which leaves about 0.5 V.
+     - bias_startup prints one cell's tail and load currents and their imbalance at every corner and at the crossings
+   * - V12
+     - bias_gen can rest with vcm near 0.3 V and no current.
+     - breaks the function at a crossing
+     - A weak NMOS beside the vcm-gated cascode always passes part of the reference into pbias.
+     - project row bias_startup (2 us at most from vcm = 0) at every corner and the crossings
+   * - V13
+     - The changed plan took the hold on a clock edge. If the clock stops within a period of en falling, or is absent at power-on, the hold is never taken and the biases stay on, which breaks the power-down current and the held state.
+     - breaks idd_powerdown and wake
+     - en_slow, en through 400 kOhm and 2 pF (about 0.55 us to the buffer threshold at tt, over 0.35 us at every corner), forces the hold and turns the biases off. With the clock running the sequencer has taken the hold within one period, before en_slow falls. en_fast (en or en_slow) keeps the biases from waiting for en_slow at enable.
+     - main shows the sequence from power-on with en low. A whole-circuit case with the clock stopped 50 ns after en falls is still to come
+   * - V14
+     - bias_en and hold passed through two separate RC delays, so a mismatch of their buffers could turn the OTA off while x was still connected.
+     - costs about 1 mV of held charge
+     - The biases fall only once the hold is high (bias_any is nand of hold_any and a gate of bias_late and en_fast).
+     - hold bench, which prints the held state when the hold is taken and when the biases are off
+   * - V15
+     - With the hold taken at a random point of the chop cycle, a replica offset of 5 mV leaves vc_int up to about 12 mV peak to peak from the chop triangle, about 2% at the hold, and the hold bench sweeps only clock phases.
+     - breaks wake_corner under mismatch
+     - Still open. The hold can wait for the middle of a chop half-period, which keeps the biases on for up to eight more cycles after en falls. Halving dV doubles the weight of the offset.
+     - still open, listed in signoff/pending
+   * - V16
+     - Power-on with en high never clears the synchroniser, so ready can rise with vc untuned.
+     - breaks the function
+     - en must be low at power-on, a condition of use for the datasheet.
+     - the Icarus reset test, still to come
+   * - V17
+     - A power-down soon after a release leaves part of each droop uncorrected, and over many short enables the held error builds up (5 mV a cycle with 0.5 us enabled gives 25 mV).
+     - costs wake margin with short enables
+     - A minimum enable time after ready is a condition of use for the datasheet.
+     - the model's duty-cycle sequence, still to come
+   * - V18
+     - Each reset phase returns the SC packet through vcm, which the 8 uA buffer takes about 80 ns to absorb.
+     - costs f3db margin
+     - Halving dV halves the packet (0.33 pC), and vsp is decoupled to vcm.
+     - f3db at every corner
+   * - V19
+     - Each packet of 0.625 pC on 20 pF leaves a 31 mV sawtooth, not 24 mV, and the 28 ns hold delay spreads from about 17 to 42 ns over the rppd, MIM and buffer threshold ranges, which moves the hold by about 1.6 mV if the crossing lies on the ramp and by up to 13 mV if it lies on the transfer step.
+     - costs wake margin
+     - Halving dV halves the packet and the sawtooth. The hold bench prints the held charge against its cycle mean when the hold is taken.
+     - make hold-phases, recorded in doc/hold_phases.rst, and hold_droop at tt, ss_hot and ff_hot
+   * - V20
+     - At the release the replica's outputs are reconnected, and any charge that its CMFB must move on b goes into x as well.
+     - breaks wake_corner at a short wake_count
+     - In powered hold xs and the SC top-plate node are tied to vcm by the hold switches. b was not, and after 1 ms of power-down it still sat 190 mV from its operating point at the release (found in a wake run with b saved), which cost 3.5% of corner at wake_count 8. b is now tied to vcm in powered hold as well.
+     - wake_corner_count8 and wake_step_count8 at tt, ss_hot and ff_hot
+   * - V21
+     - A droop of 5 mV, the hold_droop limit, is already 1.8% of corner, more than the 1.5% of wake_corner.
+     - costs wake margin
+     - The rows are kept as they are. hold_droop measures 2.1 mV at tt and 105 C, and wake_corner judges the whole held state.
+     - hold_droop and wake_corner at tt, ss_hot and ff_hot
+   * - V22
+     - The first clock edge comes anywhere from a few ns to one period after enable, so ready comes 3.0 to 3.75 us after enable at wake_count 8.
+     - minor
+     - The main_ready row takes that window.
+     - main_ready at every corner

@@ -218,3 +218,15 @@ Phase sweep refused by signoff
    The hold and wake decks took the phase at which en falls as a parameter used only inside
    another .param, which signoff refuses for a swept parameter. The make target now sweeps
    the time tfall directly.
+
+Hold moved by the reference current
+   The first hold phase sweep switched the reference current off together with en. With the
+   hold taken on the next clock edge, the biases ran with no reference for up to one period,
+   and the held charge moved by up to 37 mV at tt and 105 C. The reference current must now
+   stay on for 1 us after en falls, and the benches keep it so. The held charge then lies
+   within 0.3 mV of its mean at all eight phases (doc/hold_phases.rst).
+
+Supply current deck stopped at the forced power-down
+   With the reference current switched off with en and the clock stopped, the idd deck at
+   reltol 1e-3 stopped with "timestep too small" at node ibias when en_slow turned the biases
+   off. The deck runs at reltol 1e-4 and keeps the reference current for 1 us after en falls.

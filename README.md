@@ -99,24 +99,34 @@ through an rppd and a MIM capacitor instead of a chain of delay cells.
 
 Each of the eight ladder units is a fully differential NMOS pair with split tails and an NMOS
 cascode, loaded by cascoded PMOS sources and held at vcm by its own low-gain CMFB. Between
-the two sources sits a 231 kOhm rppd resistor in parallel with a stack of short NMOS devices
-whose gates are the control voltage vc, so vc sets Gm with no DC drop across the
+the two sources sits a 231 kOhm rppd resistor in parallel with a stack of twelve short NMOS
+devices whose gates are the control voltage vc, so vc sets Gm with no DC drop across the
 degeneration. Gm is 12.5 uS when tuned and the ladder's capacitors are C1 = C3 = 3.48 pF,
 CL = 2.32 pF and C2 = 0.235 pF as differential equivalents, less each node's parasitics.
 
-The replica is the same cell. Its input is dV (about 100 mV) from a string of matched rppd
+The replica is the same cell. Its input is dV (about 53 mV) from a string of matched rppd
 units, and one output feeds the summing node x of a two-stage Miller integrator with
 Cint = 20 pF. A 1.5625 pF SC resistor, clocked at 4 MHz on two non-overlapping phases,
 samples 4 dV from the same string and takes its charge out of x. The loop settles where
 2 Gm dV = fclk Csc 4 dV, which is Gm = 12.5 uS. The replica's input and outputs are chopped
-together every eight clock cycles. The ladder takes vc from the integrator output through a
-100 kHz rppd and MIM filter.
+together every eight clock cycles. The replica's second output drives a free node b with a
+ladder node's capacitance, so its CMFB works as it does in the ladder. The ladder takes vc
+from the integrator output through a 100 kHz rppd and MIM filter.
 
-When en falls, the sequencer raises hold at once. The hold switches cut the replica and SC
-resistor off from x and tie them to vcm, and four delay cells later bias_gen turns every bias
-off and cuts the integrator's output stage in its supply legs. The charge on Cint is then
-kept. At enable the integrator restores x to vcm, which brings vc back to its held value, and
-after max(wake_count, 8) clock cycles the hold is released and ready rises four cycles later.
+The sequencer moves hold and the biases only on a rising clock edge. When en falls, hold
+rises on the next edge, delayed 28 ns by an rppd and MIM so that it lands where the vc_int
+sawtooth crosses its mean. The replica and the SC resistor each reach x through a hold switch
+of their own, which then cuts them off from x and ties them to vcm, and b is tied to vcm as
+well. The biases fall only once the hold is high, and bias_gen then turns every bias off and
+cuts the integrator's output stage in its supply legs. The ripple filter is cut from vc_int,
+so the charge on Cint is kept whatever the ladder's gate leakage does to vc. If no clock edge
+comes, en_slow (en delayed by about 0.55 us) forces the hold and turns the biases off.
+
+At enable the integrator restores x to vcm, which brings vc_int back to its held value, and a
+bypass across the ripple filter brings vc back to vc_int within a fraction of a microsecond.
+After max(wake_count, 8) clock cycles the hold is released on a clock edge, the bypass opens,
+and ready rises four cycles later. en must be low at power-on, and the clock must run from
+enable.
 
 ## Files
 
@@ -177,8 +187,8 @@ benches move vc by the same amount before the small-signal run.
 | inp, inn | input | differential signal, 200 mVpp full scale, common mode at vcm |
 | outp, outn | output | differential signal, common mode at vcm, load 200 fF per side |
 | vcm | output | common-mode reference for the driver, high impedance |
-| ibias | input | 10 uA reference current sunk by the IP, held at vss in power-down |
-| clk | input | 4 MHz clock |
-| en | input | 1 active, 0 power-down |
+| ibias | input | 10 uA reference current sunk by the IP; it must stay on for 1 us after en falls, and may then be switched off |
+| clk | input | 4 MHz clock; it must run from enable, and should run for one period after en falls so that the hold is taken at its fixed phase (without a clock edge the hold is forced about 0.55 us after en falls) |
+| en | input | 1 active, 0 power-down; low at power-on |
 | wc0 to wc5 | input | wake_count, clock cycles from enable to the hold release (8 at least) |
 | ready | output | high once the hold is released and the loop runs |

@@ -50,9 +50,11 @@ cloadn outn 0 200f
 cready ready 0 50f
 
 * Start near the lock
-* 0.17 V across Cint is near the locked value at every corner. The reference string still takes
-* about 20 us to settle under its switched load, and the loop follows it.
-.ic v(xdut.vc_int)=0.81 v(xdut.xtuning.x)=0.64 v(xdut.vc)=0.81
+* Cint starts with the charge that the loop settles to at 105 C, the ac deck's fit to its locks at
+* the five corners (0.127 V at ff_hot, 0.169 V at tt, 0.211 V at ss_hot). The reference string
+* still takes about 20 us to settle under its switched load, and the loop follows it.
+.param lift={0.1688 - 0.349*(vdd - 1.2)}
+.ic v(xdut.vc_int)={0.64 + lift} v(xdut.xtuning.x)=0.64 v(xdut.vc)={0.64 + lift}
 
 * Clock-low state of the phase generator as the first Newton guess
 .nodeset v(xdut.ph1)=0 v(xdut.ph1b)={vdd} v(xdut.ph2)={vdd} v(xdut.ph2b)=0

@@ -4,13 +4,16 @@ zamtune whole circuit from enable with an empty hold
 vdd vdd 0 {vdd}
 
 * Enable at 1 us, reference current switched with it
+* Each logic input has 1 kOhm of source and 1 pF of pin.
 venable enable_source 0 pwl(0 0 1u 0 1.002u {vdd})
 renable enable_source en 1k
+cenable en 0 1p
 iref vdd ibias pwl(0 0 1u 0 1.002u 10u)
 
 * Clock, 4 MHz with 2 ns edges
 vclock clock_source 0 pulse(0 {vdd} 10n 2n 2n 123n 250n)
 rclock clock_source clk 1k
+cclock clk 0 1p
 
 * Wake count of 8
 vcounthigh count_high 0 dc {vdd}
@@ -22,11 +25,11 @@ rcount3 count_high wc3 1k
 rcount4 count_low wc4 1k
 rcount5 count_low wc5 1k
 
-* Three tones, 200 mVpp differential in sum, around the IP's vcm
+* Three tones of 80, 60 and 60 mVpp differential, 200 mVpp in sum, around the IP's vcm
 * The 1 MHz tone sits at the corner, where the gain moves about 0.26 dB for 1% of corner.
-vtonelow tone_low 0 sin(0 0.08 200k)
-vtonecorner tone_corner tone_low sin(0 0.06 1meg)
-vtonehigh tone tone_corner sin(0 0.06 3.2meg)
+vtonelow tone_low 0 sin(0 0.04 200k)
+vtonecorner tone_corner tone_low sin(0 0.03 1meg)
+vtonehigh tone tone_corner sin(0 0.03 3.2meg)
 edrivep drivep vcm tone 0 0.5
 edriven driven vcm tone 0 -0.5
 rinp drivep inp 1k
@@ -53,7 +56,10 @@ cready ready 0 50f
 * Give the power-down nodes a DC path
 * With the biases off, the ladder's nodes are held only by junction leakage, femtoamperes at -40 C,
 * and the operating point finds no solution. 1 TOhm to ground moves no figure of this bench.
-.options method=gear reltol=1e-3 rshunt=1e12
+* Run at reltol 1e-4
+* At 1e-3 the step at the enable edge fell to 2.5e-20 s at some corners and tone amplitudes, with
+* no node named.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save inp inn outp outn ready xdut.hold xdut.chop xdut.vc_int xdut.vc

@@ -124,27 +124,27 @@ still to come, and where it stands in signoff/pending.
      - The wake-up missed its corner although the charge on Cint was kept. In power-down x, vc_int and the filtered vc sank with vcm, vc then recharged through the 320 kOhm filter after enable, and the loop answered the lagging vc, about 4% of corner 10 us after enable.
      - breaks wake_corner
      - A PMOS cuts the ripple filter from vc_int in power-down, so the ladder's gate leakage pulls only vc. A bypass PMOS across the filter, on in powered hold, brings vc back to vc_int within a fraction of a microsecond of enable.
-     - hold bench (project row hold_droop, at tt, ss_hot and ff_hot) and wake (wake_corner at wake_count 63)
+     - hold bench (project row hold_droop) and wake (wake_corner at wake_count 63), at tt, ss_hot and ff_hot; met at tt and ss_hot, ff_hot listed in signoff/pending
    * - V3
      - main passed with the loop dead, since 200 kHz lies in the ripple band and 3.2 MHz deep in the stopband.
      - breaks the function while the rows pass
      - main adds a 1 MHz tone and prints its gain against the 200 kHz tone, the time at which ready rises and the chop toggles in the last 10 us.
-     - project rows main_corner, main_ready and main_chop at every corner
+     - project rows main_corner, main_ready and main_chop at every corner; built
    * - V4
      - The wake rows were blind (the 500 kHz tone moves 0.04 dB over a 5% corner) and void (the reset for the spare-pair measurement ended d_cosim).
      - breaks the function while the rows pass
      - The wake bench measures the corner 10 us after enable from a 1 MHz tone against a 500 kHz tone, in the same transient as the settled corner, with no reset.
-     - wake_corner and wake_corner_count8 at tt, ss_hot and ff_hot
+     - wake_corner and wake_corner_count8 at tt, ss_hot and ff_hot; built, the runs are no longer voided, and the misses are listed in signoff/pending
    * - V5
      - The held charge followed the phase of the 24 mV sawtooth at which en fell, up to 12 mV from its mean.
      - breaks wake_corner
      - The sequencer takes the hold on a rising clock edge, and an 80 kOhm and 0.5 pF delay (28 ns at tt) places it where the sawtooth crosses its mean. dV was later halved (V8), which halves the sawtooth.
-     - make hold-phases (eight en-fall phases over one clock cycle), recorded in doc/hold_phases.rst
+     - make hold-phases (eight en-fall phases over one clock cycle), recorded in doc/hold_phases.rst: within 0.3 mV of the mean at every phase at tt
    * - V6
      - CI took 64 minutes on 8 cores, and the main run alone 804 s of CPU.
      - misses the CI budget
      - The triode stack went from thirty devices to twelve with the gm bench figures kept, the transients run at reltol 1e-3, main and hd3 stop at 33 us, the wake tones start 2 us before enable so the power-down runs on long steps, and each wake_count runs once.
-     - CI wall and CPU time, printed by .ci/run and kept in the README
+     - CI wall and CPU time, printed by .ci/run and kept in the README; still over budget, listed in signoff/pending
    * - V7
      - The vcm buffer is a feedback amplifier with no stability row.
      - risks every row
@@ -153,8 +153,8 @@ still to come, and where it stands in signoff/pending.
    * - V8
      - No margin on the corner. f3db ran from 0.979 MHz (tt) to 1.050 MHz (ff_hot).
      - breaks f3db at a corner and f3db_mismatch
-     - The replica measured its secant Gm at dV = 100 mV, which parts from the ladder's small-signal Gm by an amount that follows the cell's third-order term over the corners. Halving dV (the string current from 4 to 2 uA) halved the spread in two ac runs (ss_hot 0.966 to 0.990 MHz, ff_hot 1.047 to 1.031 MHz). The ac and noise decks' lock start was fitted again to the new lock.
-     - f3db at every corner and f3db_mismatch at ten samples
+     - Partly done. Three systematic terms were measured. The replica measured its secant Gm at dV = 106 mV, which parts from the ladder's small-signal Gm as the cell's third-order term changes over the corners; dV was halved, which moved ff_hot from 1.047 to 1.027 MHz. The SC resistor samples 3.1% (tt) to 4.4% (ss_cold) less than the mean string difference, because each packet drains the 10 pF string ends. The cells' output common mode sits -4.5 to +9.5 mV from vcm over the corners, and Gm falls about 0.5% per mV of input common mode, which the replica, fed at vcm, does not see. The last two are still open, and f3db is 0.877 MHz at ss_cold.
+     - f3db at every corner and f3db_mismatch at ten samples; both listed in signoff/pending
    * - V9
      - The co-simulated sequencer was never reset at power-on, so hold read low from enable and ready never rose in the first lock.
      - breaks the function
@@ -179,7 +179,7 @@ still to come, and where it stands in signoff/pending.
      - The changed plan took the hold on a clock edge. If the clock stops within a period of en falling, or is absent at power-on, the hold is never taken and the biases stay on, which breaks the power-down current and the held state.
      - breaks idd_powerdown and wake
      - en_slow, en through 400 kOhm and 2 pF (about 0.55 us to the buffer threshold at tt, over 0.35 us at every corner), forces the hold and turns the biases off. With the clock running the sequencer has taken the hold within one period, before en_slow falls. en_fast (en or en_slow) keeps the biases from waiting for en_slow at enable.
-     - main shows the sequence from power-on with en low. A whole-circuit case with the clock stopped 50 ns after en falls is still to come
+     - main shows the sequence from power-on with en low, and idd a power-down with the clock stopped 50 ns after en falls (project row idd_powerdown_stopped, 0.050 uA at tt)
    * - V14
      - bias_en and hold passed through two separate RC delays, so a mismatch of their buffers could turn the OTA off while x was still connected.
      - costs about 1 mV of held charge
@@ -214,7 +214,7 @@ still to come, and where it stands in signoff/pending.
      - At the release the replica's outputs are reconnected, and any charge that its CMFB must move on b goes into x as well.
      - breaks wake_corner at a short wake_count
      - In powered hold xs and the SC top-plate node are tied to vcm by the hold switches. b was not, and after 1 ms of power-down it still sat 190 mV from its operating point at the release (found in a wake run with b saved), which cost 3.5% of corner at wake_count 8. b is now tied to vcm in powered hold as well.
-     - wake_corner_count8 and wake_step_count8 at tt, ss_hot and ff_hot
+     - wake_corner_count8 and wake_step_count8 at tt, ss_hot and ff_hot; the dip fell from 38 mV to about 6 mV in a run with 20 us of power-down, and after 1 ms the unsettled reference string still misses the row, listed in signoff/pending
    * - V21
      - A droop of 5 mV, the hold_droop limit, is already 1.8% of corner, more than the 1.5% of wake_corner.
      - costs wake margin

@@ -230,3 +230,47 @@ Supply current deck stopped at the forced power-down
    With the reference current switched off with en and the clock stopped, the idd deck at
    reltol 1e-3 stopped with "timestep too small" at node ibias when en_slow turned the biases
    off. The deck runs at reltol 1e-4 and keeps the reference current for 1 us after en falls.
+
+Corner 12% low at ss_cold
+   Once the ac deck had an operating point at ss_cold, it gave f3db = 0.877 MHz after a
+   settled lock. Halving dV left the lock unchanged there (vc 0.749 V, vcm 0.610 V before and
+   after). Doubling the SC resistor's hold switch moved f3db by +0.2% and shorting it by
+   +0.6%, so the path through it is not the cause. Two terms were then measured. The ladder's
+   nodes sit 9.5 mV above vcm at ss_cold, and with vc raised by 9.5 mV the ladder alone gave
+   0.920 MHz (+4.9%); a gm cell beside the ladder in the same operating point lost 5.9% of Gm
+   for a 9.5 mV higher input common mode. The replica's Gm at the locked vc, read in the
+   operating point, sits about 6% under the target that the wcs Csc (+10%) sets. A 5 us lock
+   with the SC resistor's plates saved showed most of it: each packet drains the 10 pF string
+   end capacitors, and the bottom plate swings 181.8 mV between the ends of ph1 and ph2
+   against a mean vsp - vsn of 190.1 mV at ss_cold (-4.4%), and 197.3 against 203.7 mV at tt
+   (-3.1%). The loop tunes the replica to the sampled charge, so Gm ends low by that much.
+   Neither term is fixed yet: the common-mode offset needs the cells' output common mode held
+   to vcm over the corners, and the sampling sag needs larger or buffered string ends. The row
+   stands in signoff/pending.
+
+Reference string off centre at an early release
+   After 1 ms of power-down the wake deck at wake_count 8 gave 1.8 to 3.5% of corner error at
+   105 C. The string end vsn is decoupled to vss, and in power-down it discharges through the
+   string into vcm, which sinks to about 25 mV. At the release, 2.3 us after enable, the string
+   still sat about 90 mV below its place around vcm (tt), so the replica's input common mode
+   was off and vc_int - x dipped by 9 to 14 mV before the string settled, about 5 us after
+   enable. With 20 us of power-down the same deck gave 0.32%. Holding the string through
+   power-down is still open.
+
+Charge on Cint lost at ff_hot
+   The hold bench gives 7.75 mV of droop over 1 ms at ff_hot and 105 C, against 2.08 mV at tt.
+   The floating x sinks from 0.64 to 0.36 V with vc_int, and about 150 pA flows into x from the
+   junctions of the two hold switches and the OTA's input. Still open.
+
+Third harmonic at ss_cold
+   The hd3 deck gives -37.2 dBc at ss_cold, where the deck had no operating point before. A
+   gm cell alone gives about -46 dBc at the slow and cold crossings. Still open.
+
+Time step too small at the enable edge, again
+   The whole-circuit decks stop now and then with "timestep too small" about 30 ns after the
+   enable edge, when bias_en rises, with no node named, or with no operating point at
+   ss_cold. Which corner fails changes with reltol, with the tone amplitudes and with 1 pF of
+   pin capacitance on en and clk. In the runs made, main ran at all five corners at reltol
+   1e-4 with the pin capacitance, and hd3 at reltol 1e-3 without it; the other combinations
+   stopped at one or two corners. The cause is not isolated, and a change of either deck
+   needs a run at every corner.

@@ -142,34 +142,56 @@ enable.
 | rtl/wake_sequencer.sv | the sequencer |
 | benches/ | one ngspice deck for every row of signoff/zamtune.toml |
 | tools/measure.py | tone, HD3 and AC figures from the benches' tables |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/gm_cell.py, layout/gm_cell.png | the gm cell's layout script and a picture of it (layout/README.md) |
+| tools/merge_fingers.py | merges the extracted gm cell's parallel fingers into one device each |
+| tools/rules.py | the project's own measure of LU.b and the wide-metal spacing rules on a GDS |
+| tools/crossings.py | runs a bench at the crossings of the supply, temperature and passive ranges |
+| signoff/zamtune.toml, signoff/gm_cell.toml | the whole IP's configuration, and the drawn gm cell's (DRC, LVS, extraction) |
+| signoff/zamtune.limits.toml, signoff/pending | the locked limits and the list of what is still open |
 | doc/design_review.rst, doc/failures.rst | review findings and design failures |
+| doc/crossings.rst, doc/hold_phases.rst | the crossings runs and the hold phase sweep |
 
-`make` builds the sequencer for d_cosim (build/rtl/wake_sequencer.vvp) and synthesises it with
+`make` builds the sequencer for d_cosim (build/rtl/wake_sequencer.vvp), synthesises it with
 Yosys onto the kit's cells as a SPICE subcircuit (build/rtl/wake_sequencer.sp), which the idd
-bench uses so that the logic's current is counted. Nothing under build/ is committed.
+bench uses so that the logic's current is counted, draws the gm cell (build/layout/gm_cell.gds)
+and extracts it (build/layout/gm_cell_extracted.spice). Nothing under build/ is committed.
+
+| Target | What it does |
+|---|---|
+| `make test` | builds everything, runs the Python tests, the rule measure on every GDS and signoff run on each configuration (the CI job) |
+| `make main` | the whole circuit at tt |
+| `make rules` | LU.b and wide-metal spacing on every drawn GDS |
+| `make layout` | the gm cell's GDS and its picture |
+| `make crossings` | the block benches at the eight crossings (doc/crossings.rst) |
+| `make hold-phases` | the hold bench at eight en-fall phases, at tt, ss_hot and ff_hot (doc/hold_phases.rst) |
 
 ## Benches
 
 Every bench is a plain ngspice deck in benches/, run by `signoff run` at the corners that its
-rows name, on the schematic with the kit's models. Inputs are fed through 1 kOhm per side,
-the clock has 2 ns edges, and the outputs carry 200 fF per side. The whole-circuit benches
-(main, hd3, wake, idd) run every block as transistors with nothing on vc. The sequencer runs
-as its RTL through d_cosim, except in idd, where it is the synthesised netlist of kit cells.
+rows name. The gm cell is simulated as its extracted layout wherever it appears (the eight
+ladder units and the replica); every other block is its schematic with the kit's models and
+estimated wire loads. Inputs are fed through 1 kOhm per side, the clock has 2 ns edges, and
+the outputs carry 200 fF per side. The whole-circuit benches (main, hd3, wake, idd) run every
+block as transistors with nothing on vc. The sequencer runs as its RTL through d_cosim, except
+in idd, where it is the synthesised netlist of kit cells. The transients run with gear at
+reltol 1e-3, except main, idd and the short benches, which run at 1e-4.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| main | whole circuit from enable with an empty hold, two tones of 100 mVpp at 200 kHz and 3.2 MHz, measured over 35 to 45 us | pass_db, reject_db |
-| hd3 | whole circuit from an empty hold, 200 mVpp at 100 kHz, one period from 35 to 45 us | hd3_dbc |
-| wake | whole circuit locked, 1 ms of power-down at 105 C with the clock stopped, then enable with a 500 kHz tone | wake_error_db, droop_mv, vc_step_mv, corner_error_pct |
-| idd | whole circuit with the synthesised sequencer, active, then power-down with the clock running | active_ua, powerdown_ua |
-| ac | tuning loop locked from an empty hold for 25 us, then AC of the ladder at the vc found | f3db_mhz, ripple_db, stopband_db |
-| noise | the same lock, then .noise of the ladder from 1 kHz to 10 MHz | noise_uvrms |
+| main | whole circuit from enable with an empty hold, tones of 80, 60 and 60 mVpp at 200 kHz, 1 MHz and 3.2 MHz (200 mVpp in sum), measured over 23 to 33 us | pass_db, reject_db, corner_db, ready_us, chop_toggles |
+| hd3 | whole circuit from an empty hold, 200 mVpp at 100 kHz, one period from 23 to 33 us | hd3_dbc |
+| wake | whole circuit locked for 30 us, 1 ms of power-down at 105 C with the clock stopped, then enable with 500 kHz and 1 MHz tones, at wake_count 63 and 8 | wake_error_db, corner_error_pct, vc_step_mv |
+| hold | tuning loop alone with the ladder's load on vc, locked, 1 ms of power-down at 105 C, enable | held state at each event, droop_mv |
+| idd | whole circuit with the synthesised sequencer, active, power-down with the clock running, then power-down with the clock stopped 50 ns after en falls | active_ua, powerdown_ua, powerdown_stopped_ua |
+| ac | tuning loop locked for 10 us from a predicted charge, then AC of the ladder at the vc found | f3db_mhz, ripple_db, stopband_db |
+| noise | the same lock for 6 us, then .noise of the ladder from 1 kHz to 10 MHz | noise_uvrms |
 | acquire | tuning loop from an empty hold for 100 us | vc_error_pct |
 | cmfb | common-mode loop gain of the units on n1, nl and n3, two AC runs | pm_deg |
 | integrator | Miller integrator loop gain at both ends of the vc range | pm_deg |
+| vcm_buffer | loop gain of the vcm buffer with its real load | pm_deg |
 | startup | gm cell biases switched on, outputs starting at either rail | settle_us |
-| gm | one gm cell against vc | gm_rout, gm_vcm_us, vc_nominal |
+| bias_startup | bias_gen from vcm = 0, with one gm cell's tail and load | startup_us, tail and load currents |
+| gm | one gm cell against vc, and its HD3 from a DC sweep | gm_rout, gm_vcm_us, vc_nominal |
 | replica | replica with a shorted input and x held at vcm | ix_na |
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so

@@ -7,7 +7,8 @@ opposite passives, each at -40 and 105 C. Each block's shortest bench was run on
 these eight crossings, outside CI, by ``make crossings``, which runs
 ``tools/crossings.py``. The script takes the deck that signoff writes at tt (with the extracted
 gm cell), moves its models, supply and temperature, runs it, and judges every figure that a
-row of signoff/zamtune.toml names against that row's limits.
+row of signoff/zamtune.toml names against that row's limits. signoff runs only the configured
+corners, which is why the script reads the limits itself for these runs outside CI.
 
 Every run finished and every judged figure met its row. The lowest margins were gm_rout at
 ff_hot_lv (156 against 150) and the CMFB phase margin at ss_bcs_cold (56.8 against 55

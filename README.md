@@ -41,59 +41,85 @@ make test    # build from source, the Python tests, then signoff run on each con
 
 ## Results
 
-Every value below is from the schematic (no layout is drawn yet), from one `signoff run
-signoff/zamtune.toml` on a clean clone of this tree (the CI job, 8 cores). Corners are the
-locked ones (tt; ss and ff at 1.08 and 1.32 V, -40 and 105 C). A value in parentheses comes
-from a run that signoff voided or could not finish, read from that run's own output, and its
-row stands in signoff/pending.
+The table below is from one `signoff run signoff/zamtune.toml` in the CI job on a clean clone
+of commit 61519b6 on 8 cores (later commits change only documents, tests and this table's
+script), and was written by `tools/results_table.py` from that run's values.csv.
+The gm cell is simulated as its extracted layout in every bench (the eight ladder units and
+the replica), and every other block as its schematic, which is why signoff calls these values
+"on the schematic". Corners are the locked ones: tt (1.2 V, 27 C), and ss and ff at 1.08 and
+1.32 V, -40 and 105 C, with the passives' worst and best cases. The gm cell alone passes
+`signoff run signoff/gm_cell.toml` (DRC, LVS, extraction and gm_rout on the extracted cell).
 
-| Figure | Limit | Value | Status |
+| Row | Limit | Values by corner | Status |
 |---|---|---|---|
-| main: 200 kHz gain, tt | -1 to 1 dB | -0.29 dB | met |
-| main: 3.2 MHz below 200 kHz, tt | at least 26 dB | 42.5 dB | met |
-| main at the other corners | as above | ss_cold has no operating point | pending |
-| -3 dB frequency | 0.95 to 1.05 MHz | tt 0.979, ss_hot 1.000, ff_hot (1.050) | pending (ff_hot, ss_cold, ff_cold) |
-| -3 dB frequency, 10 mismatch samples at tt | 0.95 to 1.05 MHz | (0.948 to 1.022), one sample with no operating point | pending |
-| passband ripple | at most 1.0 dB | (0.49 to 0.58) dB at tt, ss_hot, ff_hot | pending (cold corners) |
-| stopband above 2.6 MHz | at least 26 dB | (39.6 to 40.0) dB at tt, ss_hot, ff_hot | pending (cold corners) |
-| HD3, 200 mVpp at 100 kHz | at most -40 dBc | (-70.1 at tt to -48.5 at ff_hot) | pending (ss_cold) |
-| output noise, 1 kHz to 10 MHz, from .noise | at most 200 uVrms (stretch) | 286 uVrms at tt | stretch, not met |
-| wake-up, 500 kHz tone 10 us after enable, 105 C | within 0.5 dB | (0.011 at tt, 0.034 at ss_hot, 0.017 at ff_hot) | pending (run voided) |
-| acquisition, vc 80 us after enable | within 1% | 0.008 to 0.028% | met |
-| supply current, tt, 27 C | at most 400 uA active, 0.5 uA power-down | 327 uA, 0.044 uA | met |
-| CMFB phase margin | at least 55 deg | 62.6 to 75.0 deg | met |
-| integrator phase margin | at least 55 deg | 64.5 to 77.6 deg | met |
-| gm cell start-up | at most 2 us | 0.81 to 0.86 us | met |
-| Gm times Rout (project row) | at least 150 | 185 to 364 | met |
-| Gm at vc = vcm (project row) | at most 8.75 uS | 6.41 to 7.46 uS | met |
-| replica current into x, input shorted (project row) | at most 12.5 nA | 0.14 to 2.33 nA | met |
-| corner error 10 us after enable (project row) | at most 1.5% | (4.07 at tt, 2.55 at ss_hot, 4.83 at ff_hot) | pending |
-| vc_int step at the hold release (project row) | at most 5 mV | (4.79 at tt, 10.25 at ss_hot, 1.98 at ff_hot) | pending |
+| f3db | 0.95 to 1.05 MHz | tt 0.9764, ss_hot 0.9677, ss_cold 0.8772, ff_cold 1.001, ff_hot 1.027 | pending (1 of 5 outside) |
+| f3db_mismatch | 0.95 to 1.05 MHz | 10 samples at tt: 0.9475 to 1.053 | pending (2 of 10 outside) |
+| ripple | at most 1 dB | tt 0.4872, ss_hot 0.5643, ss_cold 0.5226, ff_cold 0.5196, ff_hot 0.5352 | met |
+| stopband | at least 26 dB | tt 39.8, ss_hot 39.59, ss_cold 39.77, ff_cold 39.96, ff_hot 39.83 | met |
+| stopband_mismatch | at least 26 dB | 10 samples at tt: 39.53 to 40.27 | met |
+| hd3 | at most -40 dBc | tt -66.93, ss_hot -55.15, ss_cold -37.21, ff_cold -48.97, ff_hot -50.86 | pending (1 of 5 outside) |
+| hd3_stretch | at most -50 dBc | tt -66.93, ss_hot -55.15, ss_cold -37.21, ff_cold -48.97, ff_hot -50.86 | stretch, not met (2 of 5 outside) |
+| noise_stretch | at most 200 uVrms | tt 292.3, ss_hot 276.3, ss_cold 256.4, ff_cold 310, ff_hot 335.6 | stretch, not met (5 of 5 outside) |
+| wake | at most 0.5 dB | tt 0.005968, ss_hot 0.01651, ff_hot 0.01111 | met |
+| acquire | at most 1 % | tt 0.004362, ss_hot 0.001163, ss_cold 0.002911, ff_cold 0.005225, ff_hot 0.0008922 | met |
+| idd_active | at most 400 uA | tt 336.2 | met |
+| idd_powerdown | at most 0.5 uA | tt 0.04827 | met |
+| main_pass_tt | -1 to 1 dB | tt -0.2726 | met |
+| main_reject_tt | at least 26 dB | tt 42.12 | met |
+| main_pass | -1 to 1 dB | tt -0.2726, ss_hot -0.1074, ss_cold 0.3609, ff_cold -0.5186, ff_hot -0.6617 | met |
+| main_reject | at least 26 dB | tt 42.12, ss_hot 41.53, ss_cold 40.31, ff_cold 43.63, ff_hot 43.42 | met |
+| cmfb_stability | at least 55 deg | tt 61.68, ss_hot 67.07, ss_cold 59.82, ff_cold 56.18, ff_hot 65.94 | met |
+| integrator_stability | at least 55 deg | tt 69.09, ss_hot 72.21, ss_cold 78.2, ff_cold 66.67, ff_hot 64.81 | met |
+| startup | at most 2 us | tt 0.812, ss_hot 0.822, ss_cold 0.832, ff_cold 0.822, ff_hot 0.827 | met |
+| model_agreement | at most 3 % | not measured | pending |
+| logic_bench | at most 0 | not measured | pending |
+| logic_reset | at most 0 | not measured | pending |
+| slack_slow | at least 0 ns | not measured | pending |
+| slack_fast | at least 0 ns | not measured | pending |
+| route_violations | at most 0 | not measured | pending |
+| gm_rout | at least 150 | tt 329.7, ss_hot 211.1, ss_cold 367.1, ff_cold 405.8, ff_hot 189.8 | met |
+| gm_at_vcm | at most 8.75 uS | tt 6.724, ss_hot 6.499, ss_cold 6.609, ff_cold 7.463, ff_hot 6.89 | met |
+| replica_offset | at most 12.5 nA | tt 0.2144, ss_hot 2.176, ss_cold 1.512, ff_cold 0.7162, ff_hot 1.722 | met |
+| main_corner | -4.25 to -1.67 dB | tt -3.43, ss_hot -3.676, ss_cold -6.578, ff_cold -2.709, ff_hot -2.219 | pending (1 of 5 outside) |
+| main_ready | 3 to 3.75 us | tt 3.263, ss_hot 3.264, ss_cold 3.264, ff_cold 3.263, ff_hot 3.263 | met |
+| main_chop | at least 4 | tt 5, ss_hot 5, ss_cold 5, ff_cold 5, ff_hot 5 | met |
+| hold_droop | at most 5 mV | tt 2.081, ss_hot 0.636, ff_hot 7.75 | pending (1 of 3 outside) |
+| wake_corner | at most 1.5 % | tt 1.102, ss_hot 0.5477, ff_hot 2.23 | pending (1 of 3 outside) |
+| wake_corner_count8 | at most 1.5 % | tt 2.271, ss_hot 3.505, ff_hot 1.756 | pending (3 of 3 outside) |
+| wake_step | at most 5 mV | tt 5.872, ss_hot 4.542, ff_hot 7.119 | pending (2 of 3 outside) |
+| wake_step_count8 | at most 5 mV | tt 4.891, ss_hot 3.346, ff_hot 5.956 | pending (1 of 3 outside) |
+| idd_powerdown_stopped | at most 0.5 uA | tt 0.05024 | met |
+| bias_startup | at most 2 us | tt 1.638, ss_hot 1.648, ss_cold 1.853, ff_cold 1.56, ff_hot 1.25 | met |
+| vcm_buffer_stability | at least 55 deg | tt 67.31, ss_hot 72.6, ss_cold 64.7, ff_cold 62.65, ff_hot 70 | met |
 
-The Verilog-A model, the sequencer's own benches, its flow, the drawn core and the planted
-faults are not built yet. signoff/pending lists each of them, and every unmet row with its
-reason.
+Every row marked pending stands in signoff/pending with its reason and its best figure, and
+so do the Verilog-A model, the sequencer's own benches and flow, the drawn ladder and the
+planted faults that come with them. The crossings of the supply, temperature and passive
+ranges are in doc/crossings.rst, and the hold phase sweep in doc/hold_phases.rst.
 
 ## Run time
 
-The CI job took 64 minutes for the sign-off run on 8 cores, against an aim of 30 minutes.
-The times below are wall times of single runs in that job, with eight runs sharing the
-cores. The main run simulates 45 us of the whole circuit in about 830 s at tt, which is
-about 370 s for 20 us. The plan's estimates (a few CPU minutes a bench, 110 CPU minutes in
-all) were low by about a factor of four.
+The CI job took 45.9 minutes of wall time on 8 cores and 297 CPU minutes summed over every
+process it ran, against an aim of 30 minutes and 200 CPU minutes, so a 2-core machine would not
+finish it within CI's 120 minutes. The budget stands in signoff/pending. The table gives the
+time from each run's deck to the end of its log in that job, which with one thread a run and
+no more runs than cores is close to its CPU time. The transients run with gear at reltol 1e-3
+(main, idd and the short benches at 1e-4), the decks with the XSPICE sequencer set xtrtol = 7,
+and the wake deck's tones start 2 us before enable so that the 1 ms of power-down runs on long
+time steps.
 
-| Bench | Simulated time | Runs | Wall time of one run |
+| Bench | Runs | Time of one run (s) | Sum (min) |
 |---|---|---|---|
-| ac, noise | 25 us lock, then AC or .noise | 15, 5 | 540 to 790 s |
-| acquire | 100 us | 5 | 610 to 720 s |
-| main, hd3 | 45 us | 5, 5 | 815 to 1030 s |
-| wake | 70 us active, 1 ms of power-down | 3 | 1630 to 1860 s |
-| idd, cmfb, integrator, startup, gm, replica | short | 1 to 5 each | under 400 s |
-
-Three settings keep the runs this short. Every transient runs with gear at reltol = 1e-4, as
-lower accuracy stopped runs at clock edges. The decks with the XSPICE sequencer set xtrtol = 7,
-because ngspice otherwise lowers trtol to 1 for the whole circuit. The phase generator delays
-through an rppd and a MIM capacitor instead of a chain of delay cells.
+| wake (60 us active, 1 ms of power-down) | 6 | 839 to 951 | 90.8 |
+| main (33 us) | 5 | 713 to 818 | 63.8 |
+| acquire (100 us of the tuning loop) | 5 | 372 to 483 | 37.5 |
+| ac (10 us lock, then AC) | 15 | 121 to 168 | 35.1 |
+| hd3 (33 us) | 5 | 329 to 419 | 31.7 |
+| idd (20 us) | 1 | 934 | 15.6 |
+| hold (34 us active of the tuning loop, 1 ms of power-down) | 3 | 224 to 253 | 11.9 |
+| noise (6 us lock, then .noise) | 5 | 63 to 89 | 6.7 |
+| bias_startup, integrator, startup, vcm_buffer, cmfb, gm, replica | 5 each | 1 to 16 | 2.6 |
+| total | | | 295.8 |
 
 ## How it works
 
@@ -146,6 +172,7 @@ enable.
 | tools/merge_fingers.py | merges the extracted gm cell's parallel fingers into one device each |
 | tools/rules.py | the project's own measure of LU.b and the wide-metal spacing rules on a GDS |
 | tools/crossings.py | runs a bench at the crossings of the supply, temperature and passive ranges |
+| tools/results_table.py | writes the results table below from a sign-off run's values.csv |
 | signoff/zamtune.toml, signoff/gm_cell.toml | the whole IP's configuration, and the drawn gm cell's (DRC, LVS, extraction) |
 | signoff/zamtune.limits.toml, signoff/pending | the locked limits and the list of what is still open |
 | doc/design_review.rst, doc/failures.rst | review findings and design failures |

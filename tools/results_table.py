@@ -7,20 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-
-def limit_text(row):
-    low, high = row.get("min"), row.get("max")
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}{unit}"
-    if low is not None:
-        return f"at least {low:g}{unit}"
-    return f"at most {high:g}{unit}"
-
-
-def within(row, value):
-    low, high = row.get("min"), row.get("max")
-    return not (low is not None and value < low or high is not None and value > high)
+from crossings import judge, limit_text
 
 
 def place(where):
@@ -51,7 +38,7 @@ def main():
             shown = f"{len(ordered)} samples at tt: {ordered[0]:.4g} to {ordered[-1]:.4g}"
         else:
             shown = ", ".join(f"{place(where)} {value:.4g}" for where, value in found.items())
-        outside = [where for where, value in found.items() if not within(row, value)]
+        outside = [where for where, value in found.items() if judge(row, value) == "missed"]
         status = "stretch, " if row.get("stretch") else ""
         if not outside:
             status += "met"

@@ -122,8 +122,10 @@ Time step too small after clock edges
    With reltol = 1e-3, and in places with 3e-4, gear and trapezoidal runs of the acquisition,
    ac, main and hd3 decks stopped with "timestep too small" about 1 ns after a clock edge,
    while the first kit cell on the clock pin switched. The node that ngspice named changed
-   from run to run (ibias, vcm, drivep). The cause was not isolated. Every transient bench
-   now runs with gear and reltol = 1e-4, as the kit's notes advise.
+   from run to run (ibias, vcm, drivep). The cause was not isolated, and the transients then
+   ran at reltol = 1e-4. Later, with the phase generator's RC delays and the operating points
+   of every corner mended, ac, noise, acquire, hd3, wake and hold ran at 1e-3 at every corner
+   they are run at, and main and idd stayed at 1e-4 (see the enable-edge entry below).
 
 Whole-circuit runs too slow for CI
    A first main run with the XSPICE sequencer took over an hour for 100 us, because ngspice
@@ -274,3 +276,8 @@ Time step too small at the enable edge, again
    1e-4 with the pin capacitance, and hd3 at reltol 1e-3 without it; the other combinations
    stopped at one or two corners. The cause is not isolated, and a change of either deck
    needs a run at every corner.
+
+Main tones twice the full scale
+   The main deck's three tones had peaks of 80, 60 and 60 mV on the differential input, 400 mVpp
+   in sum, against the 200 mVpp that the comment and the rows assume. They were halved to 80, 60
+   and 60 mVpp.

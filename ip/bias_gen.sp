@@ -64,8 +64,8 @@ xcvcm vcm vss cap_cmim w=58u l=58u ; 5 pF, the gm cell cascode gates add about 3
 * Reference string
 * Eight matched 40k units keep vsp - vsn at exactly 4 (vdp - vdn) whatever the switched load draws.
 * Each end recharges through 160k into 10 pF, slow against the clock, so it ramps almost linearly
-* and the value that the SC resistor samples stays near the mean that the replica sees at the taps.
-* The residue is a fixed ratio error of about -1% in the sampled 4 dV at tt.
+* Each packet still drains the ends, and the SC resistor samples 3.1% less than the mean 4 dV that
+* the replica sees at tt (4.4% at ss_cold), which sets the tuned Gm low by as much.
 xmstrtop vsp pbias vdd vdd sg13_lv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA, about 53 mV of dV under the switched load, so the replica works near its small-signal Gm
 xru1 vsp sp1 vss rppd w=0.5u l=78u
 xru2 sp1 sp2 vss rppd w=0.5u l=78u

@@ -40,7 +40,7 @@ xcb b vss cap_cmim w=37.18u l=37.18u ; 2.08 pF
 * operating point, and vc_int - x dips by about 6 mV instead.
 xbtie btie holdb actb vdd vss sg13g2_nor2_1
 xbtieinv btieb btie vdd vss sg13g2_inv_1
-xbtien b btie vcm vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbtien b btie vcm vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the size of the hold switch ties, about 20k, so b follows vcm within 0.1 us
 xbtiep b btieb vcm vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SC resistor and hold

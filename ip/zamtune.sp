@@ -12,12 +12,12 @@ xsequencer vdd vss clkg en wc0 wc1 wc2 wc3 wc4 wc5 bias_en_raw hold_raw chop_raw
 
 * Delay the hold and bias_en
 * The sequencer moves both on a rising clock edge. About 30 ns later the vc_int sawtooth crosses
-* its mean, so the hold is taken and released there. bias_en takes the same delay, so the biases
-* still fall four delay cells after the hold rises.
+* its mean, so the hold is taken and released there. bias_en takes the same delay, so that it
+* rises with the same timing at enable.
 xholddelayr hold_raw hold_slow vss rppd w=0.5u l=154u ; 80k
 xholddelayc hold_slow vss cap_cmim w=18.26u l=18.26u ; 0.5 pF, 28 ns to the buffer threshold
 xholdsquare hold_late hold_slow vdd vss sg13g2_buf_1
-xbiasdelayr bias_en_raw bias_slow vss rppd w=0.5u l=154u
+xbiasdelayr bias_en_raw bias_slow vss rppd w=0.5u l=154u ; as the hold delay
 xbiasdelayc bias_slow vss cap_cmim w=18.26u l=18.26u
 xbiassquare bias_late bias_slow vdd vss sg13g2_buf_1
 

@@ -63,25 +63,31 @@ xcvcm vcm vss cap_cmim w=58u l=58u ; 5 pF, the gm cell cascode gates add about 3
 
 * Reference string
 * Eight matched 40k units keep vsp - vsn at exactly 4 (vdp - vdn) whatever the switched load draws.
-* Each end recharges through 160k into 10 pF, slow against the clock, so it ramps almost linearly
-* Each packet still drains the ends, and the SC resistor samples 3.1% less than the mean 4 dV that
-* the replica sees at tt (4.4% at ss_cold), which sets the tuned Gm low by as much.
 xmstrtop vsp pbias vdd vdd sg13_lv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA, about 53 mV of dV under the switched load, so the replica works near its small-signal Gm
 xru1 vsp sp1 vss rppd w=0.5u l=78u
 xru2 sp1 sp2 vss rppd w=0.5u l=78u
 xru3 sp2 vdp vss rppd w=0.5u l=78u
-xru4 vdp vcm vss rppd w=0.5u l=78u
-xru5 vcm vdn vss rppd w=0.5u l=78u
+xru4 vdp vladder vss rppd w=0.5u l=78u
+xru5 vladder vdn vss rppd w=0.5u l=78u
 xru6 vdn sn2 vss rppd w=0.5u l=78u
 xru7 sn2 sn1 vss rppd w=0.5u l=78u
 xru8 sn1 vsn vss rppd w=0.5u l=78u
 xmstrbot vsn ibias vss vss sg13_lv_nmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA
 
+* Ladder common mode
+* Each gm cell's output common mode sits off vcm by its tail-to-load imbalance over its low-gain
+* CMFB, from +9 mV at ss_cold to -7 mV at ff_hot in one cell alone, and Gm moves 0.5% per mV of
+* input common mode. A spare cell connected as a ladder termination settles at the same offset, and
+* the string is centred on it, so the replica's inputs sit at the common mode of the ladder's nodes.
+xladdercm vdd vss vladder vladder vladder vladder vcm vcm vbn vbp vbc gm_cell
+
 * String end decoupling
 * The SC resistor takes its ph1 charge from vsp into vcm and gives its ph2 charge to vsn, so vsp is
-* decoupled to vcm and vsn to vss, and neither packet lands on the vcm buffer.
-xcendp vsp vcm cap_cmim w=81.6u l=81.6u ; 10 pF
-xcendn vsn vss cap_cmim w=81.6u l=81.6u ; 10 pF
+* decoupled to vcm and vsn to vss, and neither packet lands on the vcm buffer. Each packet still
+* drains the ends, and the SC resistor samples less than the mean 4 dV that the replica sees. With
+* 10 pF ends a copy of the ac deck with a 30 us lock gave 0.930 MHz at ss_cold, and with 20 pF 0.955 MHz.
+xcendp vsp vcm cap_cmim w=115.4u l=115.4u ; 20 pF
+xcendn vsn vss cap_cmim w=115.4u l=115.4u ; 20 pF
 
 * Gm cell references
 * Each is the diode that the gm cell bias notes ask for, fed from a matched mirror.

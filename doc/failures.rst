@@ -246,9 +246,22 @@ Corner 12% low at ss_cold
    end capacitors, and the bottom plate swings 181.8 mV between the ends of ph1 and ph2
    against a mean vsp - vsn of 190.1 mV at ss_cold (-4.4%), and 197.3 against 203.7 mV at tt
    (-3.1%). The loop tunes the replica to the sampled charge, so Gm ends low by that much.
-   Neither term is fixed yet: the common-mode offset needs the cells' output common mode held
-   to vcm over the corners, and the sampling sag needs larger or buffered string ends. The row
-   stands in signoff/pending.
+   Both terms were then mended, see the next entry.
+
+Corner spread from the cells' common-mode offset
+   One gm cell connected as a ladder termination, with bias_gen in an operating point, sits
+   +1.2 mV off vcm at tt, +9.1 mV at ss_cold, +6.5 mV at ss_hot, -4.6 mV at ff_cold and -6.8 mV at
+   ff_hot. The tails' drains sit at 0.13 V at ss_cold and 0.29 V at ff_hot while their reference
+   diode sits at its Vgs, so the tail current parts from the load current by a few percent, which
+   the 50 uS CMFB turns into those offsets. The replica's inputs sat on the string centred on
+   vcm, so the ladder's Gm parted from the replica's by 0.5% per mV. The string is now centred on
+   a spare gm cell connected as a termination, at the ladder's common mode. In copies of the ac
+   deck with a 30 us lock (extracted gm cell), ss_cold went from 0.877 to 0.930 MHz. With the
+   string ends doubled to 20 pF it gave 0.955 MHz, and tt 0.983 and ff_hot 0.995 MHz. Two smaller
+   terms remain. The string's top source and bottom sink differ by up to 7% at ss_cold, and the
+   difference flows into the centre, so the replica's inputs sit 2.4 mV (tt) to 4.3 mV (ss_cold)
+   below it. Doubling the SC resistor's switches gave only +0.6% at ss_cold. Csc was then raised
+   by 2.5% to centre the corners.
 
 Reference string off centre at an early release
    After 1 ms of power-down the wake deck at wake_count 8 gave 1.8 to 3.5% of corner error at

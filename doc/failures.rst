@@ -260,8 +260,9 @@ Corner spread from the cells' common-mode offset
    string ends doubled to 20 pF it gave 0.955 MHz, and tt 0.983 and ff_hot 0.995 MHz. Two smaller
    terms remain. The string's top source and bottom sink differ by up to 7% at ss_cold, and the
    difference flows into the centre, so the replica's inputs sit 2.4 mV (tt) to 4.3 mV (ss_cold)
-   below it. Doubling the SC resistor's switches gave only +0.6% at ss_cold. Csc was then raised
-   by 2.5% to centre the corners.
+   below it. Doubling the SC resistor's switches gave only +0.6% at ss_cold. With Csc raised by
+   2.5% the same copies gave 0.980 (ss_cold), 1.043 (ss_hot), 0.997 (ff_cold) and 1.020 MHz
+   (ff_hot), so Csc is now raised by 1.5% instead, which leaves about 3% of room at both ends.
 
 Reference string off centre at an early release
    After 1 ms of power-down the wake deck at wake_count 8 gave 1.8 to 3.5% of corner error at

@@ -132,10 +132,10 @@ CL = 2.32 pF and C2 = 0.235 pF as differential equivalents, less each node's par
 
 The replica is the same cell. Its input is dV (about 53 mV) from a string of matched rppd
 units, and one output feeds the summing node x of a two-stage Miller integrator with
-Cint = 20 pF. A 1.60 pF SC resistor, clocked at 4 MHz on two non-overlapping phases,
+Cint = 20 pF. A 1.586 pF SC resistor, clocked at 4 MHz on two non-overlapping phases,
 samples 4 dV from the same string and takes its charge out of x. The loop settles where
 2 Gm dV = fclk Csc 4 dV. Each packet drains the 20 pF string ends, so the SC resistor samples
-slightly less than 4 dV, and Csc is 2.5% above the 1.5625 pF that gives Gm = 12.5 uS, to centre
+slightly less than 4 dV, and Csc is 1.5% above the 1.5625 pF that gives Gm = 12.5 uS, to centre
 the corner. A cell's Gm falls about 0.5% per mV of its input common
 mode, and each cell's output common mode sits a few millivolts off vcm (from +9 mV at ss_cold to
 -7 mV at ff_hot), so the string is centred on a spare gm cell connected as a ladder termination,

@@ -5,19 +5,22 @@ zamtune hold of the tuning loop through 1 ms of power-down
 * cycle in eighths; tfall is the phase that held the charge farthest from its locked mean there.
 .param tfall=30.04125u
 .param tenable=1031u
+.param ton=20.2u
 
 * Supply
 vdd vdd 0 {vdd}
 
 * Enable, power-down and enable again
-* The reference current stays on for 1 us after en falls, because the hold is taken on the
-* next clock edge, with the biases still running.
-venable enable_source 0 pwl(0 0 0.2u 0 0.202u {vdd} {tfall} {vdd} {tfall+2n} 0 {tenable} 0 {tenable+2n} {vdd})
+* The lock starts at ton from the preset state below, and the circuit idles in power-down
+* before it. The reference current stays on for 1 us after en falls, because the hold is taken
+* on the next clock edge, with the biases still running.
+venable enable_source 0 pwl(0 0 {ton} 0 {ton+2n} {vdd} {tfall} {vdd} {tfall+2n} 0 {tenable} 0 {tenable+2n} {vdd})
 renable enable_source en 1k
-iref vdd ibias pwl(0 0 0.2u 0 0.202u 10u {tfall+1u} 10u {tfall+1.002u} 0 {tenable} 0 {tenable+2n} 10u)
+iref vdd ibias pwl(0 0 {ton} 0 {ton+2n} 10u {tfall+1u} 10u {tfall+1.002u} 0 {tenable} 0 {tenable+2n} 10u)
 
 * Clock, stopped through the power-down
-vclocklock clock_lock 0 pulse(0 {vdd} 10n 2n 2n 123n 250n 124)
+* It starts 80 periods later than at t = 0, so en falls at the same clock and chop phase.
+vclocklock clock_lock 0 pulse(0 {vdd} {ton-190n} 2n 2n 123n 250n 44)
 vclockwake clock_source clock_lock pulse(0 {vdd} {tenable+10n} 2n 2n 123n 250n)
 rclock clock_source clk 1k
 
@@ -49,12 +52,31 @@ cloadp outp 0 200f
 cloadn outn 0 200f
 cready ready 0 50f
 
-* Start near the lock
-* Cint starts with the charge that the loop settles to at 105 C, the ac deck's fit to its locks at
-* the five corners (0.127 V at ff_hot, 0.169 V at tt, 0.211 V at ss_hot). The reference string
-* still takes about 20 us to settle under its switched load, and the loop follows it.
-.param lift={0.1688 - 0.349*(vdd - 1.2)}
-.ic v(xdut.vc_int)={0.64 + lift} v(xdut.xtuning.x)=0.64 v(xdut.vc)={0.64 + lift}
+* Preset the locked state
+* The lock takes 20 us from an empty string and an estimated charge, and most of the run time
+* went there. Ideal switches hold Cint's charge, x, vcm and the string ends at the values that
+* 24 us locks settled to at 105 C (tt, ss_hot and ff_hot, fitted in vdd) through the idle
+* power-down and the bias start-up, and let go 0.7 us before the hold is released. The charge
+* is preset 2 mV under the lock, because the release of the hold lifts it by about that much.
+.param shift={vdd - 1.2}
+.param vcm_lock={0.64722 + 0.10517*shift - 0.1146*shift*shift}
+.param x_lock={vcm_lock - 0.379m + 2.71m*shift}
+.param held_lock={0.17181 - 0.36767*shift - 0.2933*shift*shift}
+.param top_lock={vcm_lock + 95.19m + 81.89m*shift - 60.4m*shift*shift}
+.param bottom_lock={vcm_lock - 108.88m - 16.98m*shift - 22.0m*shift*shift}
+vpreset preset 0 pwl(0 1 {ton+1.5u} 1 {ton+1.502u} 0)
+vpresetcm preset_cm 0 {vcm_lock}
+vpresetx preset_x 0 {x_lock}
+vpresetint preset_int 0 {x_lock + held_lock}
+vpresettop preset_top 0 {top_lock}
+vpresetbottom preset_bottom 0 {bottom_lock}
+spresetcm preset_cm vcm preset 0 preset_switch
+spresetx preset_x xdut.xtuning.x preset 0 preset_switch
+spresetint preset_int xdut.vc_int preset 0 preset_switch
+spresetvc preset_int xdut.vc preset 0 preset_switch
+spresettop preset_top xdut.vsp preset 0 preset_switch
+spresetbottom preset_bottom xdut.vsn preset 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e16
 
 * Clock-low state of the phase generator as the first Newton guess
 .nodeset v(xdut.ph1)=0 v(xdut.ph1b)={vdd} v(xdut.ph2)={vdd} v(xdut.ph2b)=0
@@ -66,7 +88,7 @@ cready ready 0 50f
 .control
 save en xdut.hold xdut.act vcm xdut.vc_int xdut.vc xdut.xtuning.x
 set xtrtol=7
-tran 10n 1035u 0 100n
+tran 10n 1035u 0 5u
 let tenable = 1031e-6
 let held = v(xdut.vc_int) - v(xdut.xtuning.x)
 let vc_rel = v(xdut.vc) - v(vcm)

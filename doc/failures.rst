@@ -257,12 +257,20 @@ Reference string off centre at an early release
    still sat about 90 mV below its place around vcm (tt), so the replica's input common mode
    was off and vc_int - x dipped by 9 to 14 mV before the string settled, about 5 us after
    enable. With 20 us of power-down the same deck gave 0.32%. Holding the string through
-   power-down is still open.
+   power-down is still open. Two figures bound the fix. With the biases off, vcm at 0.65 V loses
+   263 nA at ff_hot, 85 nA at tt and 24 nA at ss_hot (105 C) and 9.4 nA at tt and 27 C, so a
+   keeper for vcm alone would have to supply that. In the hold bench's first lock the string
+   ends settle with a time constant near 2 us even after vcm has settled, so the ends must also
+   keep their charge through power-down, and vcm alone is not enough.
 
 Charge on Cint lost at ff_hot
    The hold bench gives 7.75 mV of droop over 1 ms at ff_hot and 105 C, against 2.08 mV at tt.
    The floating x sinks from 0.64 to 0.36 V with vc_int, and about 150 pA flows into x from the
-   junctions of the two hold switches and the OTA's input. Still open.
+   junctions of the two hold switches and the OTA's input. A DC deck of the powered-down devices
+   on x (schematic, ff, 1.32 V, 105 C) splits it up. At x = 0.6 V the drain junction of each inner
+   PMOS passes 44 pA into x from its n-well, the OTA's input device 17 pA (67 pA at 0.3 V), and the
+   NMOS junctions take out only about 1 pA per micrometre of width. The PMOS junctions therefore
+   set the droop, and they grow as x sinks. Still open.
 
 Third harmonic at ss_cold
    The hd3 deck gives -37.2 dBc at ss_cold, where the deck had no operating point before. A
@@ -281,3 +289,16 @@ Main tones twice the full scale
    The main deck's three tones had peaks of 80, 60 and 60 mV on the differential input, 400 mVpp
    in sum, against the 200 mVpp that the comment and the rows assume. They were halved to 80, 60
    and 60 mVpp.
+
+Wake and hold runs too slow for CI
+   The six wake runs took 839 to 951 s of CPU each and the three hold runs 224 to 253 s. The
+   clock forces about 450 time points per microsecond of active time, and the first lock took
+   30 us, most of it to settle the reference string from its power-on state. The 1 ms of
+   power-down took about 10,000 points at a 100 ns step limit, but these points are cheap, and
+   raising the limit to 5 us saved only 26 s of a hold run. Both decks now idle in power-down
+   until 20.2 us with ideal switches holding vcm, the string ends, x, vc_int and vc at the values
+   that 24 us locks settled to at 105 C, fitted in vdd over tt, ss_hot and ff_hot. The switches
+   let go 0.7 us before the first release. The clock starts 80 periods later, so en falls at the
+   same clock and chop phase, and the wake deck's first lock runs at a wake count of 8. A hold
+   run now takes 84 to 96 s, and the droop is within 0.01 mV of the old deck at tt, ss_hot and ff_hot.
+

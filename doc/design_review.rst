@@ -7,7 +7,8 @@ reported faults that they could show. A second reading of the plan later added t
 S1 to S4. V1 to V12 come from runs and a reading of the netlists of the first whole circuit.
 The changes that they brought to the hold and the tuning loop were written up as a changed
 plan and reviewed by one reviewer who had only the specification and that plan, which added
-V13 to V18. The table keeps each finding with its failing case, its severity, the fix and the
+V13 to V18. The string centred on the ladder's common mode, its 20 pF ends and the raised Csc
+were reviewed the same way, which added V23 to V25. The table keeps each finding with its failing case, its severity, the fix and the
 test or run that covers it. Status says whether that test exists in this tree (built) or is
 still to come, and where it stands in signoff/pending.
 
@@ -225,3 +226,18 @@ still to come, and where it stands in signoff/pending.
      - minor
      - The main_ready row takes that window.
      - main_ready at every corner
+   * - V23
+     - From power-down, vsp rides up with vcm through its decoupling, but vsn, decoupled to vss, charges about 0.5 V through 160 kOhm, and with 20 pF ends the replica's input common mode is still about 8 mV off 10 us after enable at ss (4 % of Gm); a release before about 15 us integrates the error into vc. The reviewer's deck used ideal switches and sources around the string.
+     - breaks wake_corner at a short wake_count
+     - Decouple vsn to vcm as well, or hold the string through power-down. Decoupling vsn to vcm sends the ph2 packets through the vcm buffer, so it is not done yet.
+     - wake_corner_count8 and wake_step_count8 at tt, ss_hot and ff_hot; still missed, listed in signoff/pending
+   * - V24
+     - In a model of the string and SC resistor with ideal switches, the sampling error was 1.9 % at 10 pF ends and 1.0 % at 20 pF, less than the +2.7 % the ac deck credited to the 20 pF ends.
+     - minor
+     - The figures come from copies of the ac deck whose 30 us locks had settled (vc drift under 0.05 mV over the last 4 us), with the extracted gm cell and the kit's devices, and they stand.
+     - f3db at every corner in CI
+   * - V25
+     - The string's source and sink differ by up to 7 % at ss_cold, and the difference (0.14 to 0.2 uA) now flows into vladder, which the spare cell holds only through its CMFB (about 100 uS), so vladder moves by another 1.4 to 2 mV.
+     - costs f3db margin
+     - The Csc centring is taken from runs that include it. A buffer that copies vladder, or a source and sink from one mirror, would remove it.
+     - f3db at every corner in CI

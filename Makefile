@@ -11,7 +11,7 @@ YOSYS ?= yosys
 RTL := rtl/wake_sequencer.sv
 OUT := build/rtl
 
-.PHONY: all cosim synth gds extracted layout rules setup pytest main hold-phases crossings signoff test clean
+.PHONY: all cosim synth gds extracted layout rules setup pytest main hold-phases crossings lock-fit signoff test clean
 
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
@@ -45,6 +45,12 @@ hold-phases: all
 crossings: all
 	$(PYTHON) tools/crossings.py gm cmfb integrator vcm_buffer startup bias_startup replica \
 	  --table build/crossings/table.rst
+
+# Fit the lock start of the ac, noise, main and hd3 benches to acquire runs at the five corners
+# Run it, and commit benches/lock_start.inc, whenever the tuning loop or the biases change.
+lock-fit: setup all
+	signoff sim signoff/zamtune.toml acquire --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2
+	$(PYTHON) tools/lock_fit.py build/signoff/zamtune.sim.acquire/spec/acquire --out benches/lock_start.inc
 
 # Run every sign-off configuration
 signoff: all

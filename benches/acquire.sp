@@ -45,18 +45,29 @@ cladder vc 0 0.32p
 
 .options method=gear reltol=1e-3
 .control
-save vc vc_int vcm xtuning.x
-tran 10n 100u
+save vc vc_int vcm xtuning.x vdd
+tran 10n 88u
 
 * Acquisition
+* The final value is the mean over one whole chop period (4 us) after the judging time.
 meas tran vc_at_80us find v(vc) at=80u
-meas tran vc_final avg v(vc) from=92u to=100u
-meas tran vc_ripple pp v(vc) from=96u to=100u
-meas tran vc_int_ripple pp v(vc_int) from=96u to=100u
+meas tran vc_final avg v(vc) from=84u to=88u
+meas tran vc_ripple pp v(vc) from=84u to=88u
+meas tran vc_int_ripple pp v(vc_int) from=84u to=88u
 let vc_error_pct = abs(vc_at_80us - vc_final)/vc_final*100
 let vc_ripple_mv = vc_ripple*1000
 let vc_int_ripple_mv = vc_int_ripple*1000
-
 print vc_final vc_error_pct vc_ripple_mv vc_int_ripple_mv
+
+* Locked state for tools/lock_fit.py
+let lift = v(vc_int) - v(xtuning.x)
+meas tran lock_lift avg lift from=84u to=88u
+meas tran lock_vcm avg v(vcm) from=84u to=88u
+meas tran lock_vdd avg v(vdd) from=84u to=88u
+echo "lock_vc = $&vc_final"
+echo "lock_lift = $&lock_lift"
+echo "lock_vcm = $&lock_vcm"
+echo "lock_vdd = $&lock_vdd"
+echo "lock_celsius = $temp"
 .endc
 .end

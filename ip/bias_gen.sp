@@ -81,6 +81,12 @@ xmstrbot vsn ibias vss vss sg13_lv_nmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u
 * the string is centred on it, so the replica's inputs sit at the common mode of the ladder's nodes.
 xladdercm vdd vss vladder vladder vladder vladder vcm vcm vbn vbp vbc gm_cell
 
+* Tie the string centre to vcm in power-down
+* Off, the spare cell leaves vladder with only junction leakage, and at -40 C the decks that start
+* in power-down find no operating point.
+xladdertien vladder actb vcm vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xladdertiep vladder act vcm vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * String end decoupling
 * The SC resistor takes its ph1 charge from vsp into vcm and gives its ph2 charge to vsn, so vsp is
 * decoupled to vcm and vsn to vss, and neither packet lands on the vcm buffer. Each packet still

@@ -38,20 +38,15 @@ cloadn outn 0 200f
 .param vladder=0.8
 
 * Lock start
-* Cint starts with the charge that the loop settles to at this supply and temperature, a fit to
-* 24 us locks at the five corners within 0.2 mV of each. The reference string starts with the
-* voltages it has under the switched load. The loop then finds its own lock within a few
-* microseconds instead of slewing from an empty hold.
+* Cint starts with the charge that the loop settles to at this supply and temperature, from the fit
+* in lock_start.inc. The reference string starts with the voltages it has under the switched load.
+* The loop then settles within a few microseconds instead of slewing from an empty hold.
 * vcm is given as well. bias_gen is self-biased through vcm, and at -40 C Newton finds no operating
 * point between its two states unless vcm is given.
-.param vstart=0.63 lift=0.15
-.ic v(xtune.x)={vstart} v(vc_int)={vstart+lift} v(vc)={vstart+lift} v(vcm)={vstart}
-+ v(vsp)={vstart+0.103} v(xbias.sp1)={vstart+0.078} v(xbias.sp2)={vstart+0.052} v(vdp)={vstart+0.026}
-+ v(vdn)={vstart-0.026} v(xbias.sn2)={vstart-0.052} v(xbias.sn1)={vstart-0.078} v(vsn)={vstart-0.103}
-
-* Temperature sense for the lock start
-itemp 0 tsense dc 1m
-rtemp tsense 0 1k tc1=0.01
+.include benches/lock_start.inc
+.ic v(xtune.x)={lock_vcm} v(vc_int)={lock_vcm+lock_lift} v(vc)={lock_vcm+lock_lift} v(vcm)={lock_vcm}
++ v(vsp)={lock_vcm+0.103} v(xbias.sp1)={lock_vcm+0.078} v(xbias.sp2)={lock_vcm+0.052} v(vdp)={lock_vcm+0.026}
++ v(vdn)={lock_vcm-0.026} v(xbias.sn2)={lock_vcm-0.052} v(xbias.sn1)={lock_vcm-0.078} v(vsn)={lock_vcm-0.103}
 
 * Clock phases start low
 * The two legs of phase_gen wait for each other, and Newton finds no operating point through
@@ -63,30 +58,27 @@ rtemp tsense 0 1k tc1=0.01
 .options method=gear reltol=1e-3
 
 .control
-save vc vc_int vcm vsp vsn xtune.x vdd tsense
+save vc vc_int vcm vsp vsn xtune.x
 
-* Predict the locked charge
-echo "ac: operating point for the lock start"
-op
-let supply = v(vdd) - 1.2
-let celsius = (v(tsense) - 1) / 0.01
-let lift_start = 0.1378 - 0.290 * supply + 3.97e-4 * celsius - 7.58e-4 * supply * celsius
-let vcm_start = v(vcm)
-alterparam vstart = $&vcm_start
-alterparam lift = $&lift_start
-print lift_start vcm_start
+* Set the lock start to this run's temperature
+alterparam celsius = $temp
 
 * Lock the tuning loop
 echo "ac: locking the tuning loop"
 reset
-tran 10n 10u
-meas tran vc_start avg v(vc) from=2u to=6u
-meas tran vc_locked avg v(vc) from=6u to=10u
-meas tran vcm_mean avg v(vcm) from=6u to=10u
-let vc_drift_mv = (vc_locked - vc_start) * 1e3
+* vc still rises by 0.45 mV from 2-6 us to 6-10 us after the start (a 10 us lock at tt, extracted
+* gm cell). Read over 4 to 8 us, it sits about 0.2 mV under its final value.
+tran 10n 8u
+meas tran vc_locked avg v(vc) from=4u to=8u
+meas tran vcm_mean avg v(vcm) from=4u to=8u
 echo "vc_locked = $&vc_locked"
 echo "vcm_locked = $&vcm_mean"
-print vc_drift_mv
+
+* Compare the lock found with the fitted start
+let lift = v(vc_int) - v(xtune.x)
+meas tran lift_locked avg lift from=4u to=8u
+let lift_start_error_mv = (lift[0] - lift_locked) * 1e3
+echo "lift_start_error_mv = $&lift_start_error_mv"
 set vc_held = "$&vc_locked"
 set vcm_held = "$&vcm_mean"
 

@@ -264,6 +264,12 @@ Corner spread from the cells' common-mode offset
    2.5% the same copies gave 0.980 (ss_cold), 1.043 (ss_hot), 0.997 (ff_cold) and 1.020 MHz
    (ff_hot), so Csc is now raised by 1.5% instead, which leaves about 3% of room at both ends.
 
+No operating point with the string centre floating
+   With the string centred on the spare cell, the acquire deck at ss_cold stopped again with
+   "Transient op failed, timestep too small". It starts in power-down, where the spare cell is off
+   and vladder and the string had only junction leakage to hold them. vladder is now tied to vcm
+   by a transmission gate in power-down, as the string centre was before, and the deck starts.
+
 Reference string off centre at an early release
    After 1 ms of power-down the wake deck at wake_count 8 gave 1.8 to 3.5% of corner error at
    105 C. The string end vsn is decoupled to vss, and in power-down it discharges through the

@@ -294,7 +294,13 @@ Charge on Cint lost at ff_hot
 
 Third harmonic at ss_cold
    The hd3 deck gives -37.2 dBc at ss_cold, where the deck had no operating point before. A
-   gm cell alone gives about -46 dBc at the slow and cold crossings. Still open.
+   gm cell alone gives about -46 dBc at the slow and cold crossings. In a DC sweep of one
+   extracted cell under the ladder's conditions at ss_cold (vcm 0.61 V) it gave -36.2 dBc, and
+   -68.4 dBc with ideal tails, while the gm bench, which holds vcm at 0.64 V, gave -45.9 dBc. The
+   sources swing between 0.09 and 0.18 V and the tails, which need 0.12 V, leave saturation on
+   every swing. A cell with the input pair and cascodes twice as wide gave -44.5 dBc in copies of
+   the hd3 deck, but the hd3 deck then stopped at the enable edge at four corners, so that cell is
+   not in the tree yet.
 
 Time step too small at the enable edge, again
    The whole-circuit decks stop now and then with "timestep too small" about 30 ns after the

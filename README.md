@@ -50,6 +50,19 @@ the replica), and every other block as its schematic, which is why signoff calls
 1.32 V, -40 and 105 C, with the passives' worst and best cases. The gm cell alone passes
 `signoff run signoff/gm_cell.toml` (DRC, LVS, extraction and gm_rout on the extracted cell).
 
+The string centred on the ladder's common mode, its 20 pF ends and the raised Csc came after
+that run. The CI job on a clean clone of commit af1d7fc gave these figures before this section
+was last written, while its other runs were still going:
+
+| Row | Limit | Values by corner | Status |
+|---|---|---|---|
+| f3db | 0.95 to 1.05 MHz | tt 1.008, ss_hot 1.027, ss_cold 0.9687, ff_cold 0.9991, ff_hot 1.019 | met |
+| f3db_mismatch | 0.95 to 1.05 MHz | 10 samples at tt: 0.9794 to 1.055 | pending (1 of 10 outside) |
+| ripple, stopband | at most 1 dB, at least 26 dB | 0.459 to 0.611 dB, 39.32 to 40.25 dB over the corners and samples | met |
+| hd3 | at most -40 dBc | tt -65.57, ss_hot -56.34, ss_cold -37.97, ff_cold -48.95, ff_hot -50.83 | pending (1 of 5 outside) |
+
+The full table of the earlier run follows.
+
 | Row | Limit | Values by corner | Status |
 |---|---|---|---|
 | f3db | 0.95 to 1.05 MHz | tt 0.9764, ss_hot 0.9677, ss_cold 0.8772, ff_cold 1.001, ff_hot 1.027 | pending (1 of 5 outside) |

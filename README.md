@@ -51,17 +51,24 @@ the replica), and every other block as its schematic, which is why signoff calls
 `signoff run signoff/gm_cell.toml` (DRC, LVS, extraction and gm_rout on the extracted cell).
 
 The string centred on the ladder's common mode, its 20 pF ends and the raised Csc came after
-that run. The CI job on a clean clone of commit af1d7fc gave these figures before this section
-was last written, while its other runs were still going:
+that run. The CI job on a clean clone of commit af1d7fc gave the figures below. In that job the
+main deck at ss_cold, the idd deck and the hold deck at tt stopped with "timestep too small",
+and those rows stand in signoff/pending; main met every row at tt, ss_hot, ff_cold and ff_hot,
+with the 1 MHz tone 2.38 to 2.83 dB under the 200 kHz tone.
 
 | Row | Limit | Values by corner | Status |
 |---|---|---|---|
+| wake_corner | at most 1.5 % | tt 0.784, ss_hot 1.024, ff_hot 1.647 | pending (1 of 3 outside) |
+| wake_corner_count8 | at most 1.5 % | tt 11.37, ss_hot 15.07, ff_hot 10.30 | pending (3 of 3 outside) |
+| wake_step | at most 5 mV | tt 5.727, ss_hot 4.423, ff_hot 6.933 | pending (2 of 3 outside) |
+| wake_step_count8 | at most 5 mV | tt 0.119, ss_hot 3.630, ff_hot 0.610 | met |
 | f3db | 0.95 to 1.05 MHz | tt 1.008, ss_hot 1.027, ss_cold 0.9687, ff_cold 0.9991, ff_hot 1.019 | met |
 | f3db_mismatch | 0.95 to 1.05 MHz | 10 samples at tt: 0.9794 to 1.055 | pending (1 of 10 outside) |
 | ripple, stopband | at most 1 dB, at least 26 dB | 0.459 to 0.611 dB, 39.32 to 40.25 dB over the corners and samples | met |
 | hd3 | at most -40 dBc | tt -65.57, ss_hot -56.34, ss_cold -37.97, ff_cold -48.95, ff_hot -50.83 | pending (1 of 5 outside) |
 
-The full table of the earlier run follows.
+The CI job took 51.9 min of wall time and 302 CPU minutes while other simulations shared the
+machine. The full table of the earlier run follows.
 
 | Row | Limit | Values by corner | Status |
 |---|---|---|---|

@@ -308,8 +308,13 @@ Time step too small at the enable edge, again
    ss_cold. Which corner fails changes with reltol, with the tone amplitudes and with 1 pF of
    pin capacitance on en and clk. In the runs made, main ran at all five corners at reltol
    1e-4 with the pin capacitance, and hd3 at reltol 1e-3 without it; the other combinations
-   stopped at one or two corners. The cause is not isolated, and a change of either deck
-   needs a run at every corner.
+   stopped at one or two corners. With ngdebug set before a failure, every retry printed node
+   en as nan: a Newton step diverges as the biases start, and every smaller step starts from the
+   same NaN, because the kit's OSDI models take no predictor. Breakpoints every 1 ns for 100 ns
+   after enable with trtol 3 let 20 of 20 short runs through, against 14 of 20 without them,
+   and main, hd3 and idd then ran at reltol 1e-3 at every corner on the earlier circuit. That
+   deck change is not in this tree yet, and in the CI job of af1d7fc main at ss_cold, idd and
+   the hold deck at tt stopped this way.
 
 Main tones twice the full scale
    The main deck's three tones had peaks of 80, 60 and 60 mV on the differential input, 400 mVpp

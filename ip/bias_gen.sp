@@ -84,7 +84,7 @@ xladdercm vdd vss vladder vladder vladder vladder vcm vcm vbn vbp vbc gm_cell
 * Tie the string centre to vcm in power-down
 * Off, the spare cell leaves vladder with only junction leakage, and at -40 C the decks that start
 * in power-down find no operating point.
-xladdertien vladder actb vcm vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xladdertien vladder actb vcm vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the size of the b tie, since it only has to hold the string centre in power-down
 xladdertiep vladder act vcm vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * String end decoupling

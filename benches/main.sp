@@ -1,4 +1,4 @@
-zamtune whole circuit from enable with an empty hold
+zamtune whole circuit from enable
 
 * Supply
 vdd vdd 0 {vdd}
@@ -45,8 +45,32 @@ cloadp outp 0 200f
 cloadn outn 0 200f
 cready ready 0 50f
 
-* Empty hold: no charge on Cint
-.ic v(xdut.vc_int)=0.6 v(xdut.xtuning.x)=0.6 v(xdut.vc)=0.6
+* Start near the lock
+* Cint holds the charge that the loop locks to at this supply and temperature, as after a power-down
+* with a good hold. The acquisition from an empty hold is the acquire bench's. The release still
+* pulls vc about 7 mV low, and vc is back within 1 mV of its lock about 15 us after enable (tt,
+* extracted gm cell), so the tones are measured from 16 to 26 us.
+.include benches/lock_start.inc
+.ic v(xdut.xtuning.x)={lock_vcm} v(xdut.vc_int)={lock_vcm+lock_lift} v(xdut.vc)={lock_vcm+lock_lift}
+
+* Keep the time step short while the biases start
+* A Newton step that diverges leaves NaN in the solution, and every retry starts from it, because
+* the kit's OSDI models take no predictor, so the run stops with "timestep too small". It happens
+* most often 20 to 40 ns after the enable edge, as the biases start. Breakpoints every 1 ns hold the
+* step short there.
+vsteps steps 0 pwl(0 0
++ 1.000u 0 1.001u 0 1.002u 0 1.003u 0 1.004u 0 1.005u 0 1.006u 0 1.007u 0 1.008u 0 1.009u 0
++ 1.010u 0 1.011u 0 1.012u 0 1.013u 0 1.014u 0 1.015u 0 1.016u 0 1.017u 0 1.018u 0 1.019u 0
++ 1.020u 0 1.021u 0 1.022u 0 1.023u 0 1.024u 0 1.025u 0 1.026u 0 1.027u 0 1.028u 0 1.029u 0
++ 1.030u 0 1.031u 0 1.032u 0 1.033u 0 1.034u 0 1.035u 0 1.036u 0 1.037u 0 1.038u 0 1.039u 0
++ 1.040u 0 1.041u 0 1.042u 0 1.043u 0 1.044u 0 1.045u 0 1.046u 0 1.047u 0 1.048u 0 1.049u 0
++ 1.050u 0 1.051u 0 1.052u 0 1.053u 0 1.054u 0 1.055u 0 1.056u 0 1.057u 0 1.058u 0 1.059u 0
++ 1.060u 0 1.061u 0 1.062u 0 1.063u 0 1.064u 0 1.065u 0 1.066u 0 1.067u 0 1.068u 0 1.069u 0
++ 1.070u 0 1.071u 0 1.072u 0 1.073u 0 1.074u 0 1.075u 0 1.076u 0 1.077u 0 1.078u 0 1.079u 0
++ 1.080u 0 1.081u 0 1.082u 0 1.083u 0 1.084u 0 1.085u 0 1.086u 0 1.087u 0 1.088u 0 1.089u 0
++ 1.090u 0 1.091u 0 1.092u 0 1.093u 0 1.094u 0 1.095u 0 1.096u 0 1.097u 0 1.098u 0 1.099u 0
++ 1.100u 0)
+rsteps steps 0 1meg
 
 * Clock-low state of the phase generator as the first Newton guess
 .nodeset v(xdut.ph1)=0 v(xdut.ph1b)={vdd} v(xdut.ph2)={vdd} v(xdut.ph2b)=0
@@ -56,16 +80,23 @@ cready ready 0 50f
 * Give the power-down nodes a DC path
 * With the biases off, the ladder's nodes are held only by junction leakage, femtoamperes at -40 C,
 * and the operating point finds no solution. 1 TOhm to ground moves no figure of this bench.
-* Run at reltol 1e-4
-* At 1e-3 the step at the enable edge fell to 2.5e-20 s at some corners and tone amplitudes, with
-* no node named.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 save inp inn outp outn ready xdut.hold xdut.chop xdut.vc_int xdut.vc
-set xtrtol=7
-tran 10n 33u 0 20n
-meas tran vc_final avg v(xdut.vc) from=23u to=33u
+
+* Restore part of the time-step control
+* The XSPICE sequencer makes ngspice lower trtol to 1, which doubles the run time. At the default
+* of 7, about one run in three at reltol 1e-3 stopped at the slow bias, en_slow or hold edges (main
+* and hd3 at the five corners, extracted gm cell).
+set xtrtol=3
+
+* Set the lock start to this run's temperature
+alterparam celsius = $temp
+reset
+
+tran 10n 26u 0 20n
+meas tran vc_final avg v(xdut.vc) from=16u to=26u
 set wr_singlescale
 set wr_vecnames
 wrdata main.txt v(inp) v(inn) v(outp) v(outn)

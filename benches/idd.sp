@@ -53,12 +53,32 @@ cready ready 0 200f
 * is given.
 .ic v(xdut.vc_int)=0.6 v(xdut.xtuning.x)=0.6 v(xdut.vc)=0.6
 
+* Keep the time step short while the biases start
+* A Newton step that diverges leaves NaN in the solution, and every retry starts from it, because
+* the kit's OSDI models take no predictor, so the run stops with "timestep too small". It happens
+* most often as the biases start. Breakpoints every 1 ns hold the step short there.
+vsteps steps 0 pwl(0 0
++ 0.100u 0 0.101u 0 0.102u 0 0.103u 0 0.104u 0 0.105u 0 0.106u 0 0.107u 0 0.108u 0 0.109u 0
++ 0.110u 0 0.111u 0 0.112u 0 0.113u 0 0.114u 0 0.115u 0 0.116u 0 0.117u 0 0.118u 0 0.119u 0
++ 0.120u 0 0.121u 0 0.122u 0 0.123u 0 0.124u 0 0.125u 0 0.126u 0 0.127u 0 0.128u 0 0.129u 0
++ 0.130u 0 0.131u 0 0.132u 0 0.133u 0 0.134u 0 0.135u 0 0.136u 0 0.137u 0 0.138u 0 0.139u 0
++ 0.140u 0 0.141u 0 0.142u 0 0.143u 0 0.144u 0 0.145u 0 0.146u 0 0.147u 0 0.148u 0 0.149u 0
++ 0.150u 0 0.151u 0 0.152u 0 0.153u 0 0.154u 0 0.155u 0 0.156u 0 0.157u 0 0.158u 0 0.159u 0
++ 0.160u 0 0.161u 0 0.162u 0 0.163u 0 0.164u 0 0.165u 0 0.166u 0 0.167u 0 0.168u 0 0.169u 0
++ 0.170u 0 0.171u 0 0.172u 0 0.173u 0 0.174u 0 0.175u 0 0.176u 0 0.177u 0 0.178u 0 0.179u 0
++ 0.180u 0 0.181u 0 0.182u 0 0.183u 0 0.184u 0 0.185u 0 0.186u 0 0.187u 0 0.188u 0 0.189u 0
++ 0.190u 0 0.191u 0 0.192u 0 0.193u 0 0.194u 0 0.195u 0 0.196u 0 0.197u 0 0.198u 0 0.199u 0
++ 0.200u 0)
+rsteps steps 0 1meg
+
 * Clock-low state of the phase generator as the first Newton guess
 .nodeset v(xdut.ph1)=0 v(xdut.ph1b)={vdd} v(xdut.ph2)={vdd} v(xdut.ph2b)=0
 + v(xdut.xphase.set1b)={vdd} v(xdut.xphase.slow1)={vdd} v(xdut.xphase.del1b)={vdd}
 + v(xdut.xphase.set2b)=0 v(xdut.xphase.slow2)=0 v(xdut.xphase.del2b)=0 v(xdut.xphase.clkb)={vdd}
 
-.options method=gear reltol=1e-4
+* Limit the long steps
+* At reltol 1e-3 and the default trtol of 7, the run stopped at a clock edge 0.66 us after enable.
+.options method=gear reltol=1e-3 trtol=3
 .control
 save vdd#branch ready vcm xdut.hold
 tran 20n 20u

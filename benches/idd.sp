@@ -56,7 +56,8 @@ cready ready 0 200f
 * Keep the time step short while the biases start
 * A Newton step that diverges leaves NaN in the solution, and every retry starts from it, because
 * the kit's OSDI models take no predictor, so the run stops with "timestep too small". It happens
-* most often as the biases start. Breakpoints every 1 ns hold the step short there.
+* most often as the biases start. Breakpoints every 1 ns hold the step short there, after both
+* enable edges.
 vsteps steps 0 pwl(0 0
 + 0.100u 0 0.101u 0 0.102u 0 0.103u 0 0.104u 0 0.105u 0 0.106u 0 0.107u 0 0.108u 0 0.109u 0
 + 0.110u 0 0.111u 0 0.112u 0 0.113u 0 0.114u 0 0.115u 0 0.116u 0 0.117u 0 0.118u 0 0.119u 0
@@ -68,7 +69,17 @@ vsteps steps 0 pwl(0 0
 + 0.170u 0 0.171u 0 0.172u 0 0.173u 0 0.174u 0 0.175u 0 0.176u 0 0.177u 0 0.178u 0 0.179u 0
 + 0.180u 0 0.181u 0 0.182u 0 0.183u 0 0.184u 0 0.185u 0 0.186u 0 0.187u 0 0.188u 0 0.189u 0
 + 0.190u 0 0.191u 0 0.192u 0 0.193u 0 0.194u 0 0.195u 0 0.196u 0 0.197u 0 0.198u 0 0.199u 0
-+ 0.200u 0)
++ 11.000u 0 11.001u 0 11.002u 0 11.003u 0 11.004u 0 11.005u 0 11.006u 0 11.007u 0 11.008u 0 11.009u 0
++ 11.010u 0 11.011u 0 11.012u 0 11.013u 0 11.014u 0 11.015u 0 11.016u 0 11.017u 0 11.018u 0 11.019u 0
++ 11.020u 0 11.021u 0 11.022u 0 11.023u 0 11.024u 0 11.025u 0 11.026u 0 11.027u 0 11.028u 0 11.029u 0
++ 11.030u 0 11.031u 0 11.032u 0 11.033u 0 11.034u 0 11.035u 0 11.036u 0 11.037u 0 11.038u 0 11.039u 0
++ 11.040u 0 11.041u 0 11.042u 0 11.043u 0 11.044u 0 11.045u 0 11.046u 0 11.047u 0 11.048u 0 11.049u 0
++ 11.050u 0 11.051u 0 11.052u 0 11.053u 0 11.054u 0 11.055u 0 11.056u 0 11.057u 0 11.058u 0 11.059u 0
++ 11.060u 0 11.061u 0 11.062u 0 11.063u 0 11.064u 0 11.065u 0 11.066u 0 11.067u 0 11.068u 0 11.069u 0
++ 11.070u 0 11.071u 0 11.072u 0 11.073u 0 11.074u 0 11.075u 0 11.076u 0 11.077u 0 11.078u 0 11.079u 0
++ 11.080u 0 11.081u 0 11.082u 0 11.083u 0 11.084u 0 11.085u 0 11.086u 0 11.087u 0 11.088u 0 11.089u 0
++ 11.090u 0 11.091u 0 11.092u 0 11.093u 0 11.094u 0 11.095u 0 11.096u 0 11.097u 0 11.098u 0 11.099u 0
++ 11.100u 0)
 rsteps steps 0 1meg
 
 * Clock-low state of the phase generator as the first Newton guess

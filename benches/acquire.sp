@@ -45,7 +45,7 @@ cladder vc 0 0.32p
 
 .options method=gear reltol=1e-3
 .control
-save vc vc_int vcm xtuning.x vdd
+save vc vc_int vcm xtuning.x vdd vsp vsn xbias.vladder
 tran 10n 88u
 
 * Acquisition
@@ -64,9 +64,18 @@ let lift = v(vc_int) - v(xtuning.x)
 meas tran lock_lift avg lift from=84u to=88u
 meas tran lock_vcm avg v(vcm) from=84u to=88u
 meas tran lock_vdd avg v(vdd) from=84u to=88u
+let centre = v(xbias.vladder) - v(vcm)
+let top = v(vsp) - v(xbias.vladder)
+let bottom = v(xbias.vladder) - v(vsn)
+meas tran lock_centre avg centre from=84u to=88u
+meas tran lock_top avg top from=84u to=88u
+meas tran lock_bottom avg bottom from=84u to=88u
 echo "lock_vc = $&vc_final"
 echo "lock_lift = $&lock_lift"
 echo "lock_vcm = $&lock_vcm"
+echo "lock_centre = $&lock_centre"
+echo "lock_top = $&lock_top"
+echo "lock_bottom = $&lock_bottom"
 echo "lock_vdd = $&lock_vdd"
 echo "lock_celsius = $temp"
 .endc

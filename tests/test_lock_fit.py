@@ -17,7 +17,10 @@ def known(supply, celsius):
     offset = supply - 1.2
     return {"lift": 0.138 - 0.29 * offset + 4e-4 * celsius - 7.6e-4 * offset * celsius,
             "vcm": 0.63 + 0.1 * offset - 2e-5 * celsius,
-            "vc": 0.77 - 0.2 * offset + 5e-4 * celsius}
+            "vc": 0.77 - 0.2 * offset + 5e-4 * celsius,
+            "centre": -0.002 + 0.01 * offset + 3e-5 * celsius,
+            "top": 0.09 + 0.05 * offset - 1e-4 * celsius,
+            "bottom": 0.085 + 0.04 * offset - 1.2e-4 * celsius + 2e-4 * offset * celsius}
 
 
 def write_runs(root, skip=None):
@@ -57,6 +60,12 @@ def test_a_missing_figure_fails(tmp_path, capsys):
     assert lock_fit.main([str(tmp_path), "--out", str(tmp_path / "out.inc")]) == 1
     assert "lock_lift" in capsys.readouterr().err
     assert not (tmp_path / "out.inc").exists()
+
+
+def test_a_missing_string_figure_fails(tmp_path, capsys):
+    write_runs(tmp_path, skip="bottom")
+    assert lock_fit.main([str(tmp_path), "--out", str(tmp_path / "out.inc")]) == 1
+    assert "lock_bottom" in capsys.readouterr().err
 
 
 def test_a_missing_corner_fails(tmp_path):

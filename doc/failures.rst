@@ -44,6 +44,37 @@ Sense-pair offset as distortion
    twice the signal frequency on the ladder nodes and gave -42 dBc of HD3. A dummy diode
    now sets the sense drains equal, and HD3 of the ladder alone is -71 dBc at tt.
 
+Tails in triode at ss_cold
+   The hd3 deck gave -37.2 dBc at ss_cold. A copy of the deck that saved the ladder's nodes
+   gave -36.7 dBc on node 1 and -36.6 dBc on the inductor node, with vcm at 0.610 V and the
+   nodes 12 to 13 mV above it. In every unit sp and sn swung between 0.09 and 0.18 V, while
+   the tails need 0.12 V of Vds at ss and -40 C. One extracted cell in a DC sweep under the
+   same conditions (vcm 0.61 V, input common mode 9.5 mV above it) gave -36.2 dBc. With the
+   tails replaced by ideal 11.1 uA sources it gave -68.4 dBc, and with the cascode gates
+   50 mV above vcm it still gave -36.6 dBc, so the tails' knee is the cause. The gm bench
+   missed it because it holds vcm at 0.64 V, where the same cell gives -45.9 dBc.
+
+   The input pair was widened from 3 to 6 um, which lowers its Vgs by about 40 mV and lifts
+   sp to 0.163 V at rest. That took the same margin from the input devices' Vds, so the
+   cascodes were doubled to 160 um, which lifts dp by about 20 mV. In the same DC sweep the
+   tails keep 7 mV above their Vdsat at the peaks and the input devices come within 3 mV
+   of theirs. The cell then gives -52.1 dBc or better at every corner for vcm from 0.61 to
+   0.67 V with and without the 9.5 mV offset. The tails' current no longer sags through
+   channel-length modulation, so the injectors were widened from 2 to 2.1 um to keep the
+   output common mode where it was (the gm bench's cm_offset_mv moves by less than 2 mV
+   at every corner).
+
+Whole-circuit decks stopping with the wider input pair
+   With the widened cell, the hd3 deck as run by signoff stopped at four corners. At ss_cold
+   the power-down operating point failed after gmin and source stepping, and at tt, ff_cold
+   and ff_hot the transient stopped ("timestep too small", node ibias or none named) at
+   1.022 us, when the bias_en buffer switches and every bias turns on. The old cell gets
+   through the same operating point only by source stepping. Screening runs that stop at
+   1.3 us showed that the wider input devices alone bring the failures on. With rshunt =
+   1e11 instead of 1e12 the cold operating points were found and tt and ff_hot still stopped
+   at the enable edge, and with 1 pF on en and clk as well those two got through while
+   ss_cold stopped. The cause is not isolated, and the hd3 figures of the widened cell come
+   from copies of the deck with those two changes (rshunt alone at ss_cold).
 Bias, clock phases and sequencer
 --------------------------------
 

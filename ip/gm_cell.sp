@@ -13,16 +13,19 @@
 .subckt gm_cell vdd vss inp inn outp outn vc vcm vbn vbp vbc
 
 * Input pair
-xinp dp inp sp vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; Vgs near 0.42 V, enough for the cascode and the input to saturate
-xinn dn inn sn vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xinp dp inp sp vss sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; wide for a low Vgs, which lifts sp and keeps the tails saturated at ss cold
+xinn dn inn sn vss sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * NMOS cascodes
 * The gate sits at vcm, so the input device gets Vgs(input) - Vgs(cascode) of Vds.
-xcasp outp vcm dp vss sg13_lv_nmos w=20u l=4u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; wide and long for the lowest Vgs
-xcasn outn vcm dn vss sg13_lv_nmos w=20u l=4u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* At ss cold with vcm at 0.61 V, 200 mVpp at the input swings sp and sn by 37 mV either way, and the
+* tails and the input devices each need that much above their Vdsat. The input and cascode sizes share
+* the 0.31 V on dp between them (extracted cell, DC sweep of one cell at ss_cold).
+xcasp outp vcm dp vss sg13_lv_nmos w=20u l=4u m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; wide and long for the lowest Vgs, which leaves the wide input pair its Vds
+xcasn outn vcm dn vss sg13_lv_nmos w=20u l=4u m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * Split tails
-xtailp sp vbn vss vss sg13_lv_nmos w=5u l=4u m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 12.5 uA, Vdsat below the 0.16 V left at ss cold
+xtailp sp vbn vss vss sg13_lv_nmos w=5u l=4u m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 12.5 uA, Vdsat 0.12 V at ss cold against 0.16 V on sp
 xtailn sn vbn vss vss sg13_lv_nmos w=5u l=4u m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * Degeneration
@@ -75,7 +78,7 @@ xsensetb senseb vbn vss vss sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=
 * Loop transconductance is about 50 uS per output, so two loops 5 mV apart trade about 0.13 uA.
 xcmdiode cmf cmf vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; L = 1 um keeps its pole near 100 MHz
 xcmdummy cmfd cmfd vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same size as the diode, so the sense drains sit at equal voltages
-xinjp cp cmf vdd vdd sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA at balance, range 0 to 10 uA
-xinjn cn cmf vdd vdd sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinjp cp cmf vdd vdd sg13_lv_pmos w=2.1u l=1u m=2 as=0.714p ad=0.714p ps=4.88u pd=4.88u ; 5.25 uA at balance, range 0 to 10.5 uA, matched to the tails' current
+xinjn cn cmf vdd vdd sg13_lv_pmos w=2.1u l=1u m=2 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
 .ends gm_cell

@@ -64,6 +64,15 @@ Tails in triode at ss_cold
    output common mode where it was (the gm bench's cm_offset_mv moves by less than 2 mV
    at every corner).
 
+   In the whole circuit the hd3 deck gives -57.4 dBc at ss_hot as signoff runs it, and copies
+   of the deck changed as in the next entry give -66.3 (tt), -44.5 (ss_cold), -48.2 (ff_cold)
+   and -46.6 dBc (ff_hot), against -66.9, -55.1, -37.2, -49.0 and -50.9 dBc before. Under the
+   ladder's conditions at ss_cold (vc 0.80 V, nodes 9.5 mV above vcm, 106 mV of swing) one
+   cell in the DC sweep gives -57 dBc, so most of what is left comes from elsewhere. The
+   ladder's nodes carry 5 mV peak to peak of common mode at ss_cold and 2.5 mV at ff_hot, and
+   Gm moves 0.4 to 0.5% per millivolt of input common mode, which is the likely path. The
+   -50 dBc stretch row is still open at ss_cold, ff_cold and ff_hot.
+
 Whole-circuit decks stopping with the wider input pair
    With the widened cell, the hd3 deck as run by signoff stopped at four corners. At ss_cold
    the power-down operating point failed after gmin and source stepping, and at tt, ff_cold

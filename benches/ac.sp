@@ -73,6 +73,9 @@ meas tran vc_locked avg v(vc) from=4u to=8u
 meas tran vcm_mean avg v(vcm) from=4u to=8u
 echo "vc_locked = $&vc_locked"
 echo "vcm_locked = $&vcm_mean"
+set wr_singlescale
+set wr_vecnames
+wrdata ac_lock.txt v(vc) v(vc_int) v(vcm) v(xtune.x)
 
 * Compare the lock found with the fitted start
 let lift = v(vc_int) - v(xtune.x)

@@ -93,5 +93,6 @@ meas tran vc_final avg v(xdut.vc) from=8u to=18u
 set wr_singlescale
 set wr_vecnames
 wrdata hd3.txt v(inp) v(inn) v(outp) v(outn)
+wrdata hd3_vc.txt v(xdut.vc_int) v(xdut.vc)
 .endc
 .end

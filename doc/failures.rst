@@ -84,6 +84,7 @@ Whole-circuit decks stopping with the wider input pair
    at the enable edge, and with 1 pF on en and clk as well those two got through while
    ss_cold stopped. The cause is not isolated, and the hd3 figures of the widened cell come
    from copies of the deck with those two changes (rshunt alone at ss_cold).
+
 Bias, clock phases and sequencer
 --------------------------------
 

@@ -4,7 +4,7 @@
 * Sampling capacitor
 * The top plate only moves between vcm and x, which sit at the same voltage, so its parasitics
 * carry no charge. The bottom plate swings from vsp to vsn and draws its charge from the string.
-xcsc top bottom cap_cmim w=32.46u l=32.46u ; 1.586 pF, 1.5% above 1.5625 pF to centre the corner, since the string ends and the string's top-to-bottom current mismatch leave the tuned Gm low by 1 to 4%
+xcsc top bottom cap_cmim w=32.67u l=32.67u ; 1.606 pF, 2.8% above 1.5625 pF to centre the corner, since the string ends, the string's top-to-bottom current mismatch and the wide input pair leave the ladder's Gm low by 1 to 4%
 
 * Reset on ph1
 xs1n bottom ph1 vsp vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4k at mid-rail in ss cold, 18 ns with Csc

@@ -64,6 +64,30 @@ Tails in triode at ss_cold
    output common mode where it was (the gm bench's cm_offset_mv moves by less than 2 mV
    at every corner).
 
+   The gm bench at the five corners (extracted cell) gives the figures below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - 3 um pair
+        - 6 um pair
+      * - Gm at vc = vcm
+        - 6.50 to 7.46 uS
+        - 5.26 to 6.74 uS
+      * - Gm at vc = vdd - 0.1 V
+        - 18.5 to 38.9 uS
+        - 16.8 to 41.1 uS
+      * - tuned vc (Gm = 12.5 uS)
+        - 0.749 to 0.823 V
+        - 0.785 to 0.882 V
+      * - Gm times Rout
+        - 190 to 406
+        - 177 to 422
+      * - HD3 of one cell, 100 mV peak
+        - -45.9 to -66.7 dBc
+        - -55.2 to -73.2 dBc
+
    In the whole circuit the hd3 deck gives -57.4 dBc at ss_hot as signoff runs it, and copies
    of the deck changed as in the next entry give -66.3 (tt), -44.5 (ss_cold), -48.2 (ff_cold)
    and -46.6 dBc (ff_hot), against -66.9, -55.1, -37.2, -49.0 and -50.9 dBc before. Under the
@@ -84,6 +108,11 @@ Whole-circuit decks stopping with the wider input pair
    at the enable edge, and with 1 pF on en and clk as well those two got through while
    ss_cold stopped. The cause is not isolated, and the hd3 figures of the widened cell come
    from copies of the deck with those two changes (rshunt alone at ss_cold).
+
+   With the deck change of the enable-edge entry below (1 ns breakpoints for 100 ns after
+   enable, trtol 3, reltol 1e-3, lock start from benches/lock_start.inc), the hd3 deck ran at
+   all five corners with the wide cell and rshunt at 1e12, and the main deck ran at tt and
+   ss_cold.
 
 Bias, clock phases and sequencer
 --------------------------------
@@ -305,6 +334,72 @@ Corner spread from the cells' common-mode offset
    2.5% the same copies gave 0.980 (ss_cold), 1.043 (ss_hot), 0.997 (ff_cold) and 1.020 MHz
    (ff_hot), so Csc is now raised by 1.5% instead, which leaves about 3% of room at both ends.
 
+Corner low with the wide input pair
+   With the wide input pair and cascodes, the acquire runs locked vc 39 to 55 mV higher than
+   before, and the ac deck (extracted gm cell, lock start fitted again) gave 0.985 (tt), 1.011
+   (ss_hot), 0.964 (ss_cold), 0.970 (ff_cold) and 0.980 MHz (ff_hot), against 1.008, 1.027,
+   0.969, 0.999 and 1.019 MHz with the narrow cell. The corners now lie 4.7% apart, centred near
+   0.987 MHz. Csc was raised from 1.586 to 1.606 pF (w = l = 32.67 um), and the lock start was
+   fitted again. The ac deck then gave 0.9997 (tt), 1.024 (ss_hot), 0.977 (ss_cold), 0.984
+   (ff_cold) and 0.994 MHz (ff_hot), with 0.49 to 0.70 dB of ripple and 39.8 to 40.4 dB of
+   stopband. The two slow corners lie 2.3 to 2.4% from 1 MHz, so the corners' own spread, and
+   not the centring, now limits the margin. The fit of the lock start is linear in supply and
+   temperature with their product, and it leaves up to 4.7 mV of lift at five corners. At tt
+   the ac deck starts 4.0 mV above the lock, and vc still falls 0.7 mV per 2 us at the end of
+   its 8 us lock, which reads f3db a few tenths of a percent high.
+
+Corner spread under mismatch
+   The ac deck with ten mismatch samples at tt gave 0.940 to 1.023 MHz (mean 0.985 MHz, 2.4%
+   sigma, one sample under 0.95 MHz) with the wide cell and the 1.586 pF Csc, against 0.979 to
+   1.055 MHz with the narrow cell. Over the samples f3db follows the locked vc - vcm with a
+   correlation of 0.92, at 0.31% per mV, so the spread is set on the replica's side of the loop,
+   where one cell and one string centre stand against the mean of eight ladder units.
+
+   A DC deck of 24 extracted cells per run, four seeds, at tt with vc at 0.826 V and each cell
+   connected as a termination (inputs and outputs at a common voltage swept from 0.62 to 0.66 V)
+   and ideal references, split the terms up by giving mismatch to one group of devices at a time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices with mismatch
+        - Gm, sigma
+        - Output common mode, sigma
+      * - every device
+        - 1.63%
+        - 2.40 mV
+      * - triode stack
+        - 1.34%
+        - 0
+      * - input pair and cascodes
+        - 0.70%
+        - 0.11 mV
+      * - tails
+        - 0.16%
+        - 0.77 mV
+      * - CMFB sense pairs, diode and dummy
+        - 0
+        - 2.21 mV
+      * - CMFB injectors
+        - 0
+        - 0.61 mV
+      * - PMOS loads and cascodes
+        - 0
+        - 0.19 mV
+      * - degeneration and phase lead
+        - 0.03%
+        - 0
+
+   Gm falls 0.47% per mV of input common mode, so the spare cell's common-mode offset moves the
+   replica by 1.1% (one sigma), and the replica's own Gm by 1.6%. The ladder averages its units'
+   terms, and the sum, about 2.2%, is close to the 2.4% of the ten samples. The string and the
+   SC resistor were not split out. Sense pairs of 8/2 um instead of 4/1 um
+   in every cell were tried in the same DC deck. They cut the common-mode offset from 3.1 to 2.5 mV
+   (with the references' mismatch included), which would take the f3db sigma from about 2.2 to
+   2.0%, and they moved the mean offset by 1 mV, so the change was not made. A replica of several
+   cells in parallel, or a stack of larger area, would address the larger term, and both cost
+   supply current or run time.
+
 No operating point with the string centre floating
    With the string centred on the spare cell, the acquire deck at ss_cold stopped again with
    "Transient op failed, timestep too small". It starts in power-down, where the spare cell is off
@@ -340,8 +435,49 @@ Third harmonic at ss_cold
    -68.4 dBc with ideal tails, while the gm bench, which holds vcm at 0.64 V, gave -45.9 dBc. The
    sources swing between 0.09 and 0.18 V and the tails, which need 0.12 V, leave saturation on
    every swing. A cell with the input pair and cascodes twice as wide gave -44.5 dBc in copies of
-   the hd3 deck, but the hd3 deck then stopped at the enable edge at four corners, so that cell is
-   not in the tree yet.
+   the hd3 deck, but the hd3 deck then stopped at the enable edge at four corners.
+
+   The wide cell is now in the tree, with Csc at 1.606 pF, and the hd3 deck as signoff runs it
+   gives the figures below (extracted gm cell).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 3 um pair, CI job of af1d7fc
+        - 6 um pair
+      * - tt
+        - -65.6 dBc
+        - -54.6 dBc
+      * - ss_hot
+        - -56.3 dBc
+        - -58.9 dBc
+      * - ss_cold
+        - -38.0 dBc
+        - -46.9 dBc
+      * - ff_cold
+        - -48.9 dBc
+        - -45.9 dBc
+      * - ff_hot
+        - -50.8 dBc
+        - -45.5 dBc
+
+   The row's -40 dBc is met at every corner, and the -50 dBc stretch row is missed at ss_cold,
+   ff_cold and ff_hot. The same deck on the 3 um cell, run on the same day from its own fitted
+   lock start, gives -57.1 dBc at tt, so the CI figure of -65.6 dBc no longer stands for that
+   cell either. In every run vc is still moving over the 8 to 18 us window that the tone is
+   read from (see the next entry), so the tone's amplitude drifts by a few percent, and part of
+   what is read as third harmonic is that drift.
+
+vc dip after the release
+   The hd3 and main decks start with 1 us of power-down and take the lock start from the fit.
+   vc holds its start through the powered hold, and after the release at 3.3 us it sinks by 30
+   to 40 mV until about 8 us, then climbs back over the next 10 to 15 us. At tt with the wide
+   cell it reads 829 mV at 3 us, 795 mV at 8 us, 807 mV at 13 us and 824 mV at 18 us, and ready
+   rises at 4.26 us, when Gm is still several percent low. The 3 um cell gives the same shape
+   (783, 749, 760 and 776 mV), so the wide cell did not bring it. The reference string, which
+   recharges after power-down (design review V23), may be the cause, but it was not isolated. main_corner is read from 16 to 26 us, where vc is within 5 mV of the lock, and
+   gives -3.50 dB at tt and -3.94 dB at ss_cold.
 
 Time step too small at the enable edge, again
    The whole-circuit decks stop now and then with "timestep too small" about 30 ns after the

@@ -489,9 +489,9 @@ Time step too small at the enable edge, again
    en as nan: a Newton step diverges as the biases start, and every smaller step starts from the
    same NaN, because the kit's OSDI models take no predictor. Breakpoints every 1 ns for 100 ns
    after enable with trtol 3 let 20 of 20 short runs through, against 14 of 20 without them,
-   and main, hd3 and idd then ran at reltol 1e-3 at every corner on the earlier circuit. That
-   deck change is not in this tree yet, and in the CI job of af1d7fc main at ss_cold, idd and
-   the hold deck at tt stopped this way.
+   and main, hd3 and idd then ran at reltol 1e-3 at every corner on the earlier circuit. In the
+   CI job of af1d7fc, before that deck change, main at ss_cold, idd and the hold deck at tt
+   stopped this way. The main, hd3 and idd decks now carry it.
 
 Main tones twice the full scale
    The main deck's three tones had peaks of 80, 60 and 60 mV on the differential input, 400 mVpp

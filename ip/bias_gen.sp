@@ -88,12 +88,16 @@ xladdertien vladder actb vcm vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2
 xladdertiep vladder act vcm vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * String end decoupling
-* The SC resistor takes its ph1 charge from vsp into vcm and gives its ph2 charge to vsn, so vsp is
-* decoupled to vcm and vsn to vss, and neither packet lands on the vcm buffer. Each packet still
-* drains the ends, and the SC resistor samples less than the mean 4 dV that the replica sees. With
-* 10 pF ends a copy of the ac deck with a 30 us lock gave 0.930 MHz at ss_cold, and with 20 pF 0.955 MHz.
+* Both ends are decoupled to vcm, so they ride on it when vcm collapses in power-down and when it
+* comes back at enable, and the string starts from about its place around vcm. With vsn decoupled
+* to vss, vsn discharged to about 25 mV in power-down and recharged through 160k into 20 pF, and
+* at a release 2.3 us after enable it sat at 0.27 V against 0.54 V (wake deck, tt, 105 C). The
+* SC resistor takes its ph1 charge from vsp and gives its ph2 charge to vsn, so the ph2 packets now
+* return through vcm. Each packet still drains the ends, and the SC resistor samples less than the
+* mean 4 dV that the replica sees. With 10 pF ends a copy of the ac deck with a 30 us lock gave
+* 0.930 MHz at ss_cold, and with 20 pF 0.955 MHz.
 xcendp vsp vcm cap_cmim w=115.4u l=115.4u ; 20 pF
-xcendn vsn vss cap_cmim w=115.4u l=115.4u ; 20 pF
+xcendn vsn vcm cap_cmim w=115.4u l=115.4u ; 20 pF
 
 * Gm cell references
 * Each is the diode that the gm cell bias notes ask for, fed from a matched mirror.

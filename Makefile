@@ -11,7 +11,7 @@ YOSYS ?= yosys
 RTL := rtl/wake_sequencer.sv
 OUT := build/rtl
 
-.PHONY: all cosim synth gds extracted layout rules setup pytest main hold-phases crossings lock-fit signoff test clean
+.PHONY: all cosim synth gds extracted layout rules setup pytest main hold-phases crossings lock-fit wake-fit signoff test clean
 
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
@@ -51,6 +51,14 @@ crossings: all
 lock-fit: setup all
 	signoff sim signoff/zamtune.toml acquire --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2
 	$(PYTHON) tools/lock_fit.py build/signoff/zamtune.sim.acquire/spec/acquire --out benches/lock_start.inc
+
+# Fit the preset lock state of the hold and wake benches to hold runs at tt, ss_hot and ff_hot
+# Run it, and commit benches/wake_start.inc, whenever the tuning loop, the string or the gm cell
+# change. Each hold run starts from the preset that it fits, so after a large change run it twice.
+wake-fit: setup all
+	signoff sim signoff/zamtune.toml hold --corner tt,ss_hot,ff_hot --samples 0 -j 2 --at temp=105 \
+	  --out build/signoff/wake_fit
+	$(PYTHON) tools/wake_fit.py build/signoff/wake_fit/spec/hold --out benches/wake_start.inc
 
 # Run every sign-off configuration
 signoff: all

@@ -64,22 +64,17 @@ cready ready 0 50f
 
 * Preset the locked state
 * The lock takes 20 us from an empty string and an estimated charge. Ideal switches hold Cint's
-* charge, x, vcm and the string ends at the values that 24 us locks of the hold bench settled to
-* at 105 C (tt, ss_hot and ff_hot, fitted in vdd) through the idle power-down and the bias
-* start-up, and let go 0.7 us before the hold is released. The charge is preset 2 mV under the
-* lock, because the release of the hold lifts it by about that much.
-.param shift={vdd - 1.2}
-.param vcm_lock={0.64722 + 0.10517*shift - 0.1146*shift*shift}
-.param x_lock={vcm_lock - 0.379m + 2.71m*shift}
-.param held_lock={0.17181 - 0.36767*shift - 0.2933*shift*shift}
-.param top_lock={vcm_lock + 95.19m + 81.89m*shift - 60.4m*shift*shift}
-.param bottom_lock={vcm_lock - 108.88m - 16.98m*shift - 22.0m*shift*shift}
+* charge, x, vcm and the string ends at the locked state of the hold bench at 105 C
+* (benches/wake_start.inc, make wake-fit) through the idle
+* power-down and the bias start-up, and let go 0.7 us before the hold is released. The charge
+* is preset 2 mV under the lock, because the release of the hold lifts it by about that much.
+.include benches/wake_start.inc
 vpreset preset 0 pwl(0 1 {ton+1.5u} 1 {ton+1.502u} 0)
-vpresetcm preset_cm 0 {vcm_lock}
-vpresetx preset_x 0 {x_lock}
-vpresetint preset_int 0 {x_lock + held_lock}
-vpresettop preset_top 0 {top_lock}
-vpresetbottom preset_bottom 0 {bottom_lock}
+vpresetcm preset_cm 0 {wake_vcm}
+vpresetx preset_x 0 {wake_vcm + wake_x}
+vpresetint preset_int 0 {wake_vcm + wake_x + wake_held - 2m}
+vpresettop preset_top 0 {wake_vcm + wake_top}
+vpresetbottom preset_bottom 0 {wake_vcm + wake_bottom}
 spresetcm preset_cm vcm preset 0 preset_switch
 spresetx preset_x xdut.xtuning.x preset 0 preset_switch
 spresetint preset_int xdut.vc_int preset 0 preset_switch
@@ -87,6 +82,35 @@ spresetvc preset_int xdut.vc preset 0 preset_switch
 spresettop preset_top xdut.vsp preset 0 preset_switch
 spresetbottom preset_bottom xdut.vsn preset 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e16
+
+* Keep the time step short while the biases start
+* A Newton step that diverges leaves NaN in the solution, and every retry starts from it, because
+* the kit's OSDI models take no predictor, so the run stops with "timestep too small". Breakpoints
+* every 1 ns for 100 ns after each enable edge hold the step short there.
+vsteps steps 0 pwl(0 0
++ {ton} 0 {ton+1n} 0 {ton+2n} 0 {ton+3n} 0 {ton+4n} 0 {ton+5n} 0 {ton+6n} 0 {ton+7n} 0 {ton+8n} 0 {ton+9n} 0
++ {ton+10n} 0 {ton+11n} 0 {ton+12n} 0 {ton+13n} 0 {ton+14n} 0 {ton+15n} 0 {ton+16n} 0 {ton+17n} 0 {ton+18n} 0 {ton+19n} 0
++ {ton+20n} 0 {ton+21n} 0 {ton+22n} 0 {ton+23n} 0 {ton+24n} 0 {ton+25n} 0 {ton+26n} 0 {ton+27n} 0 {ton+28n} 0 {ton+29n} 0
++ {ton+30n} 0 {ton+31n} 0 {ton+32n} 0 {ton+33n} 0 {ton+34n} 0 {ton+35n} 0 {ton+36n} 0 {ton+37n} 0 {ton+38n} 0 {ton+39n} 0
++ {ton+40n} 0 {ton+41n} 0 {ton+42n} 0 {ton+43n} 0 {ton+44n} 0 {ton+45n} 0 {ton+46n} 0 {ton+47n} 0 {ton+48n} 0 {ton+49n} 0
++ {ton+50n} 0 {ton+51n} 0 {ton+52n} 0 {ton+53n} 0 {ton+54n} 0 {ton+55n} 0 {ton+56n} 0 {ton+57n} 0 {ton+58n} 0 {ton+59n} 0
++ {ton+60n} 0 {ton+61n} 0 {ton+62n} 0 {ton+63n} 0 {ton+64n} 0 {ton+65n} 0 {ton+66n} 0 {ton+67n} 0 {ton+68n} 0 {ton+69n} 0
++ {ton+70n} 0 {ton+71n} 0 {ton+72n} 0 {ton+73n} 0 {ton+74n} 0 {ton+75n} 0 {ton+76n} 0 {ton+77n} 0 {ton+78n} 0 {ton+79n} 0
++ {ton+80n} 0 {ton+81n} 0 {ton+82n} 0 {ton+83n} 0 {ton+84n} 0 {ton+85n} 0 {ton+86n} 0 {ton+87n} 0 {ton+88n} 0 {ton+89n} 0
++ {ton+90n} 0 {ton+91n} 0 {ton+92n} 0 {ton+93n} 0 {ton+94n} 0 {ton+95n} 0 {ton+96n} 0 {ton+97n} 0 {ton+98n} 0 {ton+99n} 0
++ {ton+100n} 0
++ {tenable} 0 {tenable+1n} 0 {tenable+2n} 0 {tenable+3n} 0 {tenable+4n} 0 {tenable+5n} 0 {tenable+6n} 0 {tenable+7n} 0 {tenable+8n} 0 {tenable+9n} 0
++ {tenable+10n} 0 {tenable+11n} 0 {tenable+12n} 0 {tenable+13n} 0 {tenable+14n} 0 {tenable+15n} 0 {tenable+16n} 0 {tenable+17n} 0 {tenable+18n} 0 {tenable+19n} 0
++ {tenable+20n} 0 {tenable+21n} 0 {tenable+22n} 0 {tenable+23n} 0 {tenable+24n} 0 {tenable+25n} 0 {tenable+26n} 0 {tenable+27n} 0 {tenable+28n} 0 {tenable+29n} 0
++ {tenable+30n} 0 {tenable+31n} 0 {tenable+32n} 0 {tenable+33n} 0 {tenable+34n} 0 {tenable+35n} 0 {tenable+36n} 0 {tenable+37n} 0 {tenable+38n} 0 {tenable+39n} 0
++ {tenable+40n} 0 {tenable+41n} 0 {tenable+42n} 0 {tenable+43n} 0 {tenable+44n} 0 {tenable+45n} 0 {tenable+46n} 0 {tenable+47n} 0 {tenable+48n} 0 {tenable+49n} 0
++ {tenable+50n} 0 {tenable+51n} 0 {tenable+52n} 0 {tenable+53n} 0 {tenable+54n} 0 {tenable+55n} 0 {tenable+56n} 0 {tenable+57n} 0 {tenable+58n} 0 {tenable+59n} 0
++ {tenable+60n} 0 {tenable+61n} 0 {tenable+62n} 0 {tenable+63n} 0 {tenable+64n} 0 {tenable+65n} 0 {tenable+66n} 0 {tenable+67n} 0 {tenable+68n} 0 {tenable+69n} 0
++ {tenable+70n} 0 {tenable+71n} 0 {tenable+72n} 0 {tenable+73n} 0 {tenable+74n} 0 {tenable+75n} 0 {tenable+76n} 0 {tenable+77n} 0 {tenable+78n} 0 {tenable+79n} 0
++ {tenable+80n} 0 {tenable+81n} 0 {tenable+82n} 0 {tenable+83n} 0 {tenable+84n} 0 {tenable+85n} 0 {tenable+86n} 0 {tenable+87n} 0 {tenable+88n} 0 {tenable+89n} 0
++ {tenable+90n} 0 {tenable+91n} 0 {tenable+92n} 0 {tenable+93n} 0 {tenable+94n} 0 {tenable+95n} 0 {tenable+96n} 0 {tenable+97n} 0 {tenable+98n} 0 {tenable+99n} 0
++ {tenable+100n} 0)
+rsteps steps 0 1meg
 
 * Clock-low state of the phase generator as the first Newton guess
 .nodeset v(xdut.ph1)=0 v(xdut.ph1b)={vdd} v(xdut.ph2)={vdd} v(xdut.ph2b)=0
@@ -97,7 +121,11 @@ spresetbottom preset_bottom xdut.vsn preset 0 preset_switch
 
 .control
 save inp inn outp outn ready xdut.vc_int xdut.vc xdut.hold vcm xdut.vsp xdut.vsn xdut.vdp xdut.vdn xdut.xtuning.x
-set xtrtol=7
+
+* Restore part of the time-step control
+* The XSPICE sequencer makes ngspice lower trtol to 1. At 7 the hold deck stopped at the first
+* enable edge at tt, so it is 3, as in the main deck.
+set xtrtol=3
 tran 10n 1061u 0 5u
 
 * Step at the hold release, cycle means on either side

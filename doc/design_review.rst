@@ -8,7 +8,7 @@ S1 to S4. V1 to V12 come from runs and a reading of the netlists of the first wh
 The changes that they brought to the hold and the tuning loop were written up as a changed
 plan and reviewed by one reviewer who had only the specification and that plan, which added
 V13 to V18. The string centred on the ladder's common mode, its 20 pF ends and the raised Csc
-were reviewed the same way, which added V23 to V25. The table keeps each finding with its failing case, its severity, the fix and the
+were reviewed the same way, which added V23 to V25. V26 and V27 record changes of the hold switch and the string that came from runs. The table keeps each finding with its failing case, its severity, the fix and the
 test or run that covers it. Status says whether that test exists in this tree (built) or is
 still to come, and where it stands in signoff/pending.
 
@@ -229,8 +229,8 @@ still to come, and where it stands in signoff/pending.
    * - V23
      - From power-down, vsp rides up with vcm through its decoupling, but vsn, decoupled to vss, charges about 0.5 V through 160 kOhm, and with 20 pF ends the replica's input common mode is still about 8 mV off 10 us after enable at ss (4 % of Gm); a release before about 15 us integrates the error into vc. The reviewer's deck used ideal switches and sources around the string.
      - breaks wake_corner at a short wake_count
-     - Decouple vsn to vcm as well, or hold the string through power-down. Decoupling vsn to vcm sends the ph2 packets through the vcm buffer, so it is not done yet.
-     - wake_corner_count8 and wake_step_count8 at tt, ss_hot and ff_hot; still missed, listed in signoff/pending
+     - vsn is decoupled to vcm as well (V27). The ends' offsets from vcm are still lost in power-down and rebuilt after enable.
+     - wake_corner_count8 and wake_step_count8 at tt, ss_hot and ff_hot (V27)
    * - V24
      - In a model of the string and SC resistor with ideal switches, the sampling error was 1.9 % at 10 pF ends and 1.0 % at 20 pF, less than the +2.7 % the ac deck credited to the 20 pF ends.
      - minor
@@ -241,3 +241,13 @@ still to come, and where it stands in signoff/pending.
      - costs f3db margin
      - The Csc centring is taken from runs that include it. A buffer that copies vladder, or a source and sink from one mirror, would remove it.
      - f3db at every corner in CI
+   * - V26
+     - In power-down the inner PMOS of each hold switch passed about 44 pA into x from its n-well at ff_hot and 105 C, and the charge on Cint drooped 7.76 mV over 1 ms (hold deck, CI job of af1d7fc), about 2.8 % of corner.
+     - breaks hold_droop and wake_corner at ff_hot
+     - The hold switch is NMOS only. Its middle node is pulled to vdd in power-down, so the inner NMOS sits at about -0.6 V of gate-source voltage and its junctions take a little charge out of x. Near vcm the PMOS half had carried little of the packet.
+     - hold_droop at tt, ss_hot and ff_hot (0.34, 0.66 and 2.80 mV in the hold deck, extracted gm cell); built
+   * - V27
+     - With vsn decoupled to vss, vsn discharged to about 25 mV in power-down and was still at 0.27 V against 0.54 V at a release 2.3 us after enable (wake deck, tt, 105 C), which gave 11.4 % of corner error at wake_count 8.
+     - breaks wake_corner_count8
+     - vsn is decoupled to vcm as vsp is, so both ends ride on vcm through power-down and enable. The ph2 packets return through the vcm buffer, which moved f3db at tt by -0.28 % in the ac deck.
+     - wake_corner_count8 at tt, ss_hot and ff_hot (1.08, 1.22 and 1.13 %, wake deck, extracted gm cell) and f3db at every corner; wake_step_count8 is still missed (5.6 to 6.2 mV)

@@ -276,12 +276,29 @@ Reference string off centre at an early release
    string into vcm, which sinks to about 25 mV. At the release, 2.3 us after enable, the string
    still sat about 90 mV below its place around vcm (tt), so the replica's input common mode
    was off and vc_int - x dipped by 9 to 14 mV before the string settled, about 5 us after
-   enable. With 20 us of power-down the same deck gave 0.32%. Holding the string through
-   power-down is still open. Two figures bound the fix. With the biases off, vcm at 0.65 V loses
-   263 nA at ff_hot, 85 nA at tt and 24 nA at ss_hot (105 C) and 9.4 nA at tt and 27 C, so a
-   keeper for vcm alone would have to supply that. In the hold bench's first lock the string
-   ends settle with a time constant near 2 us even after vcm has settled, so the ends must also
-   keep their charge through power-down, and vcm alone is not enough.
+   enable. With 20 us of power-down the same deck gave 0.32%. Two figures bound the fix. With the
+   biases off, vcm at 0.65 V loses 263 nA at ff_hot, 85 nA at tt and 24 nA at ss_hot (105 C) and
+   9.4 nA at tt and 27 C, so a keeper for vcm alone would have to supply that. In the hold bench's
+   first lock the string ends settle with a time constant near 2 us even after vcm has settled,
+   so the ends must also keep their charge through power-down, and vcm alone is not enough.
+
+   vsn is now decoupled to vcm, as vsp is, so both ends ride on vcm as it collapses and comes
+   back. In copies of the hold deck run 8 us past the release (tt, 105 C, wake count 8, extracted
+   gm cell), the replica's input difference at the release was 68.0 mV against 51.6 mV locked
+   before, and 44.3 against 51.7 mV after, and the dip of vc_int - x after the release fell from
+   33 mV to under 1.5 mV. The ends' offsets of about 0.1 V from vcm are still lost through the
+   string in power-down and rebuilt by the string's source and sink after enable, and at the
+   release they have reached 85 to 90%. The ph2 packets now return through the vcm buffer, and the
+   ac run at tt went from 1.0078 to 1.0049 MHz with this change alone (1.0050 MHz with the NMOS-
+   only hold switch as well). Switches that cut the ends from the string in power-down were not
+   built. Such a switch lies in the packet path, so it must pass vsn (about 0.5 V) at ss_cold,
+   which needs an NMOS, and in power-down it must hold a node near vcm, which sinks to 25 mV. An
+   NMOS with its gate at vss and both sides near 0 V leaks 2.8 nA (4/0.13 um) to 23 nA (4/0.5 um)
+   at ff and 105 C, and a PMOS alone has about 70 kOhm (8/0.5 um) at 0.5 V and ss_cold.
+
+   The wake deck at wake_count 8 then gave 1.08% of corner error at tt, 1.22% at ss_hot and 1.13%
+   at ff_hot (105 C, extracted gm cell), against 11.4, 15.1 and 10.3% before, and at wake_count 63
+   0.06% at tt and 0.04% at ss_hot, against 0.78 and 1.02%.
 
 Charge on Cint lost at ff_hot
    The hold bench gives 7.75 mV of droop over 1 ms at ff_hot and 105 C, against 2.08 mV at tt.
@@ -290,7 +307,11 @@ Charge on Cint lost at ff_hot
    on x (schematic, ff, 1.32 V, 105 C) splits it up. At x = 0.6 V the drain junction of each inner
    PMOS passes 44 pA into x from its n-well, the OTA's input device 17 pA (67 pA at 0.3 V), and the
    NMOS junctions take out only about 1 pA per micrometre of width. The PMOS junctions therefore
-   set the droop, and they grow as x sinks. Still open.
+   set the droop, and they grow as x sinks. Near vcm the inner PMOS carried little of the packet
+   (about 30 kOhm at 0.6 V and ss_cold, against 2.2 kOhm for the four NMOS units), so the hold
+   switch is now NMOS only, with its one middle node pulled to vdd in power-down. The hold deck
+   then gave 2.80 mV of droop at ff_hot, 0.34 mV at tt and 0.66 mV at ss_hot (105 C, extracted gm
+   cell), against 7.76, 2.11 and 0.69 mV with the PMOS half.
 
 Third harmonic at ss_cold
    The hd3 deck gives -37.2 dBc at ss_cold, where the deck had no operating point before. A
@@ -312,9 +333,10 @@ Time step too small at the enable edge, again
    en as nan: a Newton step diverges as the biases start, and every smaller step starts from the
    same NaN, because the kit's OSDI models take no predictor. Breakpoints every 1 ns for 100 ns
    after enable with trtol 3 let 20 of 20 short runs through, against 14 of 20 without them,
-   and main, hd3 and idd then ran at reltol 1e-3 at every corner on the earlier circuit. That
-   deck change is not in this tree yet, and in the CI job of af1d7fc main at ss_cold, idd and
-   the hold deck at tt stopped this way.
+   and main, hd3 and idd then ran at reltol 1e-3 at every corner on the earlier circuit. In the
+   CI job of af1d7fc the hold deck at tt stopped this way at 20.2 us, where its preset lock
+   starts. The hold and wake decks now hold the step short for 100 ns after both of their enable
+   edges, with trtol 3, and the hold deck ran at tt, ss_hot and ff_hot.
 
 Main tones twice the full scale
    The main deck's three tones had peaks of 80, 60 and 60 mV on the differential input, 400 mVpp
@@ -333,3 +355,30 @@ Wake and hold runs too slow for CI
    same clock and chop phase, and the wake deck's first lock runs at a wake count of 8. A hold
    run now takes 84 to 96 s, and the droop is within 0.01 mV of the old deck at tt, ss_hot and ff_hot.
 
+Preset lock fitted to the earlier string
+   The hold and wake decks let their preset lock go 0.7 us before the first release. Its
+   constants were fitted by hand to locks of the string with 10 pF ends, and with 20 pF ends the
+   preset charge sat 16 mV under the lock at ss_hot, which was still rising by 2 mV per
+   microsecond when en fell, so the held state itself was off before any power-down. The
+   preset now comes from tools/wake_fit.py (make wake-fit), which fits the hold deck's own
+   locked state at tt, ss_hot and ff_hot in the supply and writes benches/wake_start.inc. Each
+   run starts from the preset that it fits, so the fit is run twice after a change of the circuit.
+
+Step of vc_int at the release
+   With the string fixed, the wake deck's step of vc_int at the release is 5.35 mV at tt and
+   4.86 mV at ss_hot at wake_count 63, and 5.69, 6.16 and 5.63 mV at tt, ss_hot and ff_hot at
+   wake_count 8 (105 C, extracted gm cell). At wake_count 8 it was 0.12 to 3.63 mV before, when
+   the string's dip of vc_int - x after the release fell inside the step's averaging windows and
+   partly cancelled it. A run at tt and wake_count 8 shows two parts. In powered hold vc_int - x
+   sits about 3.5 mV above its locked mean (181.7 against 178.2 mV), while the hold deck, which has
+   no ladder, restores it within 1 mV, so the extra charge comes with the ladder or the ripple
+   filter's bypass during the hold or the restore. At the release vcm rises by about 2.6 mV for a
+   few microseconds, since the SC resistor's ph2 charge now returns through the vcm buffer. The
+   cause of the first part is not isolated yet.
+
+Supply current deck stopped at the forced power-down, again
+   The idd deck at tt stopped with "timestep too small" at node ibias at 16.56 us, where en_slow
+   turns the biases off after the clock has stopped, after the string ends were decoupled to vcm
+   and the hold switch made NMOS only. The deck holds the step short only after its first enable.
+   The active and powered-down currents read before the stop were 365.4 uA and 0.0514 uA. Not
+   mended yet.

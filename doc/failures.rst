@@ -298,7 +298,7 @@ Reference string off centre at an early release
 
    The wake deck at wake_count 8 then gave 1.08% of corner error at tt, 1.22% at ss_hot and 1.13%
    at ff_hot (105 C, extracted gm cell), against 11.4, 15.1 and 10.3% before, and at wake_count 63
-   0.06% at tt and 0.04% at ss_hot, against 0.78 and 1.02%.
+   0.06% at tt, 0.04% at ss_hot and 0.15% at ff_hot, against 0.78, 1.02 and 1.65%.
 
 Charge on Cint lost at ff_hot
    The hold bench gives 7.75 mV of droop over 1 ms at ff_hot and 105 C, against 2.08 mV at tt.
@@ -366,7 +366,7 @@ Preset lock fitted to the earlier string
 
 Step of vc_int at the release
    With the string fixed, the wake deck's step of vc_int at the release is 5.35 mV at tt and
-   4.86 mV at ss_hot at wake_count 63, and 5.69, 6.16 and 5.63 mV at tt, ss_hot and ff_hot at
+   4.86 mV at ss_hot and 5.74 mV at ff_hot at wake_count 63, and 5.69, 6.16 and 5.63 mV at tt, ss_hot and ff_hot at
    wake_count 8 (105 C, extracted gm cell). At wake_count 8 it was 0.12 to 3.63 mV before, when
    the string's dip of vc_int - x after the release fell inside the step's averaging windows and
    partly cancelled it. A run at tt and wake_count 8 shows two parts. In powered hold vc_int - x

@@ -76,7 +76,8 @@ spresetbottom preset_bottom xdut.vsn preset 0 preset_switch
 * Keep the time step short while the biases start
 * A Newton step that diverges leaves NaN in the solution, and every retry starts from it, because
 * the kit's OSDI models take no predictor, so the run stops with "timestep too small". Breakpoints
-* every 1 ns for 100 ns after each enable edge hold the step short there.
+* every 1 ns hold the step short for 100 ns after each enable edge, and for 150 ns around each
+* release and where the biases turn off after the hold is taken.
 vsteps steps 0 pwl(0 0
 + {ton} 0 {ton+1n} 0 {ton+2n} 0 {ton+3n} 0 {ton+4n} 0 {ton+5n} 0 {ton+6n} 0 {ton+7n} 0 {ton+8n} 0 {ton+9n} 0
 + {ton+10n} 0 {ton+11n} 0 {ton+12n} 0 {ton+13n} 0 {ton+14n} 0 {ton+15n} 0 {ton+16n} 0 {ton+17n} 0 {ton+18n} 0 {ton+19n} 0
@@ -89,6 +90,38 @@ vsteps steps 0 pwl(0 0
 + {ton+80n} 0 {ton+81n} 0 {ton+82n} 0 {ton+83n} 0 {ton+84n} 0 {ton+85n} 0 {ton+86n} 0 {ton+87n} 0 {ton+88n} 0 {ton+89n} 0
 + {ton+90n} 0 {ton+91n} 0 {ton+92n} 0 {ton+93n} 0 {ton+94n} 0 {ton+95n} 0 {ton+96n} 0 {ton+97n} 0 {ton+98n} 0 {ton+99n} 0
 + {ton+100n} 0
++ {ton+2250n} 0 {ton+2251n} 0 {ton+2252n} 0 {ton+2253n} 0 {ton+2254n} 0 {ton+2255n} 0 {ton+2256n} 0 {ton+2257n} 0 {ton+2258n} 0 {ton+2259n} 0
++ {ton+2260n} 0 {ton+2261n} 0 {ton+2262n} 0 {ton+2263n} 0 {ton+2264n} 0 {ton+2265n} 0 {ton+2266n} 0 {ton+2267n} 0 {ton+2268n} 0 {ton+2269n} 0
++ {ton+2270n} 0 {ton+2271n} 0 {ton+2272n} 0 {ton+2273n} 0 {ton+2274n} 0 {ton+2275n} 0 {ton+2276n} 0 {ton+2277n} 0 {ton+2278n} 0 {ton+2279n} 0
++ {ton+2280n} 0 {ton+2281n} 0 {ton+2282n} 0 {ton+2283n} 0 {ton+2284n} 0 {ton+2285n} 0 {ton+2286n} 0 {ton+2287n} 0 {ton+2288n} 0 {ton+2289n} 0
++ {ton+2290n} 0 {ton+2291n} 0 {ton+2292n} 0 {ton+2293n} 0 {ton+2294n} 0 {ton+2295n} 0 {ton+2296n} 0 {ton+2297n} 0 {ton+2298n} 0 {ton+2299n} 0
++ {ton+2300n} 0 {ton+2301n} 0 {ton+2302n} 0 {ton+2303n} 0 {ton+2304n} 0 {ton+2305n} 0 {ton+2306n} 0 {ton+2307n} 0 {ton+2308n} 0 {ton+2309n} 0
++ {ton+2310n} 0 {ton+2311n} 0 {ton+2312n} 0 {ton+2313n} 0 {ton+2314n} 0 {ton+2315n} 0 {ton+2316n} 0 {ton+2317n} 0 {ton+2318n} 0 {ton+2319n} 0
++ {ton+2320n} 0 {ton+2321n} 0 {ton+2322n} 0 {ton+2323n} 0 {ton+2324n} 0 {ton+2325n} 0 {ton+2326n} 0 {ton+2327n} 0 {ton+2328n} 0 {ton+2329n} 0
++ {ton+2330n} 0 {ton+2331n} 0 {ton+2332n} 0 {ton+2333n} 0 {ton+2334n} 0 {ton+2335n} 0 {ton+2336n} 0 {ton+2337n} 0 {ton+2338n} 0 {ton+2339n} 0
++ {ton+2340n} 0 {ton+2341n} 0 {ton+2342n} 0 {ton+2343n} 0 {ton+2344n} 0 {ton+2345n} 0 {ton+2346n} 0 {ton+2347n} 0 {ton+2348n} 0 {ton+2349n} 0
++ {ton+2350n} 0 {ton+2351n} 0 {ton+2352n} 0 {ton+2353n} 0 {ton+2354n} 0 {ton+2355n} 0 {ton+2356n} 0 {ton+2357n} 0 {ton+2358n} 0 {ton+2359n} 0
++ {ton+2360n} 0 {ton+2361n} 0 {ton+2362n} 0 {ton+2363n} 0 {ton+2364n} 0 {ton+2365n} 0 {ton+2366n} 0 {ton+2367n} 0 {ton+2368n} 0 {ton+2369n} 0
++ {ton+2370n} 0 {ton+2371n} 0 {ton+2372n} 0 {ton+2373n} 0 {ton+2374n} 0 {ton+2375n} 0 {ton+2376n} 0 {ton+2377n} 0 {ton+2378n} 0 {ton+2379n} 0
++ {ton+2380n} 0 {ton+2381n} 0 {ton+2382n} 0 {ton+2383n} 0 {ton+2384n} 0 {ton+2385n} 0 {ton+2386n} 0 {ton+2387n} 0 {ton+2388n} 0 {ton+2389n} 0
++ {ton+2390n} 0 {ton+2391n} 0 {ton+2392n} 0 {ton+2393n} 0 {ton+2394n} 0 {ton+2395n} 0 {ton+2396n} 0 {ton+2397n} 0 {ton+2398n} 0 {ton+2399n} 0
++ {ton+2400n} 0
++ {tfall+200n} 0 {tfall+201n} 0 {tfall+202n} 0 {tfall+203n} 0 {tfall+204n} 0 {tfall+205n} 0 {tfall+206n} 0 {tfall+207n} 0 {tfall+208n} 0 {tfall+209n} 0
++ {tfall+210n} 0 {tfall+211n} 0 {tfall+212n} 0 {tfall+213n} 0 {tfall+214n} 0 {tfall+215n} 0 {tfall+216n} 0 {tfall+217n} 0 {tfall+218n} 0 {tfall+219n} 0
++ {tfall+220n} 0 {tfall+221n} 0 {tfall+222n} 0 {tfall+223n} 0 {tfall+224n} 0 {tfall+225n} 0 {tfall+226n} 0 {tfall+227n} 0 {tfall+228n} 0 {tfall+229n} 0
++ {tfall+230n} 0 {tfall+231n} 0 {tfall+232n} 0 {tfall+233n} 0 {tfall+234n} 0 {tfall+235n} 0 {tfall+236n} 0 {tfall+237n} 0 {tfall+238n} 0 {tfall+239n} 0
++ {tfall+240n} 0 {tfall+241n} 0 {tfall+242n} 0 {tfall+243n} 0 {tfall+244n} 0 {tfall+245n} 0 {tfall+246n} 0 {tfall+247n} 0 {tfall+248n} 0 {tfall+249n} 0
++ {tfall+250n} 0 {tfall+251n} 0 {tfall+252n} 0 {tfall+253n} 0 {tfall+254n} 0 {tfall+255n} 0 {tfall+256n} 0 {tfall+257n} 0 {tfall+258n} 0 {tfall+259n} 0
++ {tfall+260n} 0 {tfall+261n} 0 {tfall+262n} 0 {tfall+263n} 0 {tfall+264n} 0 {tfall+265n} 0 {tfall+266n} 0 {tfall+267n} 0 {tfall+268n} 0 {tfall+269n} 0
++ {tfall+270n} 0 {tfall+271n} 0 {tfall+272n} 0 {tfall+273n} 0 {tfall+274n} 0 {tfall+275n} 0 {tfall+276n} 0 {tfall+277n} 0 {tfall+278n} 0 {tfall+279n} 0
++ {tfall+280n} 0 {tfall+281n} 0 {tfall+282n} 0 {tfall+283n} 0 {tfall+284n} 0 {tfall+285n} 0 {tfall+286n} 0 {tfall+287n} 0 {tfall+288n} 0 {tfall+289n} 0
++ {tfall+290n} 0 {tfall+291n} 0 {tfall+292n} 0 {tfall+293n} 0 {tfall+294n} 0 {tfall+295n} 0 {tfall+296n} 0 {tfall+297n} 0 {tfall+298n} 0 {tfall+299n} 0
++ {tfall+300n} 0 {tfall+301n} 0 {tfall+302n} 0 {tfall+303n} 0 {tfall+304n} 0 {tfall+305n} 0 {tfall+306n} 0 {tfall+307n} 0 {tfall+308n} 0 {tfall+309n} 0
++ {tfall+310n} 0 {tfall+311n} 0 {tfall+312n} 0 {tfall+313n} 0 {tfall+314n} 0 {tfall+315n} 0 {tfall+316n} 0 {tfall+317n} 0 {tfall+318n} 0 {tfall+319n} 0
++ {tfall+320n} 0 {tfall+321n} 0 {tfall+322n} 0 {tfall+323n} 0 {tfall+324n} 0 {tfall+325n} 0 {tfall+326n} 0 {tfall+327n} 0 {tfall+328n} 0 {tfall+329n} 0
++ {tfall+330n} 0 {tfall+331n} 0 {tfall+332n} 0 {tfall+333n} 0 {tfall+334n} 0 {tfall+335n} 0 {tfall+336n} 0 {tfall+337n} 0 {tfall+338n} 0 {tfall+339n} 0
++ {tfall+340n} 0 {tfall+341n} 0 {tfall+342n} 0 {tfall+343n} 0 {tfall+344n} 0 {tfall+345n} 0 {tfall+346n} 0 {tfall+347n} 0 {tfall+348n} 0 {tfall+349n} 0
++ {tfall+350n} 0
 + {tenable} 0 {tenable+1n} 0 {tenable+2n} 0 {tenable+3n} 0 {tenable+4n} 0 {tenable+5n} 0 {tenable+6n} 0 {tenable+7n} 0 {tenable+8n} 0 {tenable+9n} 0
 + {tenable+10n} 0 {tenable+11n} 0 {tenable+12n} 0 {tenable+13n} 0 {tenable+14n} 0 {tenable+15n} 0 {tenable+16n} 0 {tenable+17n} 0 {tenable+18n} 0 {tenable+19n} 0
 + {tenable+20n} 0 {tenable+21n} 0 {tenable+22n} 0 {tenable+23n} 0 {tenable+24n} 0 {tenable+25n} 0 {tenable+26n} 0 {tenable+27n} 0 {tenable+28n} 0 {tenable+29n} 0
@@ -99,7 +132,23 @@ vsteps steps 0 pwl(0 0
 + {tenable+70n} 0 {tenable+71n} 0 {tenable+72n} 0 {tenable+73n} 0 {tenable+74n} 0 {tenable+75n} 0 {tenable+76n} 0 {tenable+77n} 0 {tenable+78n} 0 {tenable+79n} 0
 + {tenable+80n} 0 {tenable+81n} 0 {tenable+82n} 0 {tenable+83n} 0 {tenable+84n} 0 {tenable+85n} 0 {tenable+86n} 0 {tenable+87n} 0 {tenable+88n} 0 {tenable+89n} 0
 + {tenable+90n} 0 {tenable+91n} 0 {tenable+92n} 0 {tenable+93n} 0 {tenable+94n} 0 {tenable+95n} 0 {tenable+96n} 0 {tenable+97n} 0 {tenable+98n} 0 {tenable+99n} 0
-+ {tenable+100n} 0)
++ {tenable+100n} 0
++ {tenable+2250n} 0 {tenable+2251n} 0 {tenable+2252n} 0 {tenable+2253n} 0 {tenable+2254n} 0 {tenable+2255n} 0 {tenable+2256n} 0 {tenable+2257n} 0 {tenable+2258n} 0 {tenable+2259n} 0
++ {tenable+2260n} 0 {tenable+2261n} 0 {tenable+2262n} 0 {tenable+2263n} 0 {tenable+2264n} 0 {tenable+2265n} 0 {tenable+2266n} 0 {tenable+2267n} 0 {tenable+2268n} 0 {tenable+2269n} 0
++ {tenable+2270n} 0 {tenable+2271n} 0 {tenable+2272n} 0 {tenable+2273n} 0 {tenable+2274n} 0 {tenable+2275n} 0 {tenable+2276n} 0 {tenable+2277n} 0 {tenable+2278n} 0 {tenable+2279n} 0
++ {tenable+2280n} 0 {tenable+2281n} 0 {tenable+2282n} 0 {tenable+2283n} 0 {tenable+2284n} 0 {tenable+2285n} 0 {tenable+2286n} 0 {tenable+2287n} 0 {tenable+2288n} 0 {tenable+2289n} 0
++ {tenable+2290n} 0 {tenable+2291n} 0 {tenable+2292n} 0 {tenable+2293n} 0 {tenable+2294n} 0 {tenable+2295n} 0 {tenable+2296n} 0 {tenable+2297n} 0 {tenable+2298n} 0 {tenable+2299n} 0
++ {tenable+2300n} 0 {tenable+2301n} 0 {tenable+2302n} 0 {tenable+2303n} 0 {tenable+2304n} 0 {tenable+2305n} 0 {tenable+2306n} 0 {tenable+2307n} 0 {tenable+2308n} 0 {tenable+2309n} 0
++ {tenable+2310n} 0 {tenable+2311n} 0 {tenable+2312n} 0 {tenable+2313n} 0 {tenable+2314n} 0 {tenable+2315n} 0 {tenable+2316n} 0 {tenable+2317n} 0 {tenable+2318n} 0 {tenable+2319n} 0
++ {tenable+2320n} 0 {tenable+2321n} 0 {tenable+2322n} 0 {tenable+2323n} 0 {tenable+2324n} 0 {tenable+2325n} 0 {tenable+2326n} 0 {tenable+2327n} 0 {tenable+2328n} 0 {tenable+2329n} 0
++ {tenable+2330n} 0 {tenable+2331n} 0 {tenable+2332n} 0 {tenable+2333n} 0 {tenable+2334n} 0 {tenable+2335n} 0 {tenable+2336n} 0 {tenable+2337n} 0 {tenable+2338n} 0 {tenable+2339n} 0
++ {tenable+2340n} 0 {tenable+2341n} 0 {tenable+2342n} 0 {tenable+2343n} 0 {tenable+2344n} 0 {tenable+2345n} 0 {tenable+2346n} 0 {tenable+2347n} 0 {tenable+2348n} 0 {tenable+2349n} 0
++ {tenable+2350n} 0 {tenable+2351n} 0 {tenable+2352n} 0 {tenable+2353n} 0 {tenable+2354n} 0 {tenable+2355n} 0 {tenable+2356n} 0 {tenable+2357n} 0 {tenable+2358n} 0 {tenable+2359n} 0
++ {tenable+2360n} 0 {tenable+2361n} 0 {tenable+2362n} 0 {tenable+2363n} 0 {tenable+2364n} 0 {tenable+2365n} 0 {tenable+2366n} 0 {tenable+2367n} 0 {tenable+2368n} 0 {tenable+2369n} 0
++ {tenable+2370n} 0 {tenable+2371n} 0 {tenable+2372n} 0 {tenable+2373n} 0 {tenable+2374n} 0 {tenable+2375n} 0 {tenable+2376n} 0 {tenable+2377n} 0 {tenable+2378n} 0 {tenable+2379n} 0
++ {tenable+2380n} 0 {tenable+2381n} 0 {tenable+2382n} 0 {tenable+2383n} 0 {tenable+2384n} 0 {tenable+2385n} 0 {tenable+2386n} 0 {tenable+2387n} 0 {tenable+2388n} 0 {tenable+2389n} 0
++ {tenable+2390n} 0 {tenable+2391n} 0 {tenable+2392n} 0 {tenable+2393n} 0 {tenable+2394n} 0 {tenable+2395n} 0 {tenable+2396n} 0 {tenable+2397n} 0 {tenable+2398n} 0 {tenable+2399n} 0
++ {tenable+2400n} 0)
 rsteps steps 0 1meg
 
 * Clock-low state of the phase generator as the first Newton guess

@@ -57,7 +57,7 @@ cready ready 0 200f
 * A Newton step that diverges leaves NaN in the solution, and every retry starts from it, because
 * the kit's OSDI models take no predictor, so the run stops with "timestep too small". It happens
 * most often as the biases start. Breakpoints every 1 ns hold the step short there, after both
-* enable edges.
+* enable edges and, every 2 ns, where en_slow turns the biases off with the clock stopped.
 vsteps steps 0 pwl(0 0
 + 0.100u 0 0.101u 0 0.102u 0 0.103u 0 0.104u 0 0.105u 0 0.106u 0 0.107u 0 0.108u 0 0.109u 0
 + 0.110u 0 0.111u 0 0.112u 0 0.113u 0 0.114u 0 0.115u 0 0.116u 0 0.117u 0 0.118u 0 0.119u 0
@@ -79,7 +79,23 @@ vsteps steps 0 pwl(0 0
 + 11.070u 0 11.071u 0 11.072u 0 11.073u 0 11.074u 0 11.075u 0 11.076u 0 11.077u 0 11.078u 0 11.079u 0
 + 11.080u 0 11.081u 0 11.082u 0 11.083u 0 11.084u 0 11.085u 0 11.086u 0 11.087u 0 11.088u 0 11.089u 0
 + 11.090u 0 11.091u 0 11.092u 0 11.093u 0 11.094u 0 11.095u 0 11.096u 0 11.097u 0 11.098u 0 11.099u 0
-+ 11.100u 0)
++ 11.100u 0
++ 16.450u 0 16.452u 0 16.454u 0 16.456u 0 16.458u 0 16.460u 0 16.462u 0 16.464u 0 16.466u 0 16.468u 0
++ 16.470u 0 16.472u 0 16.474u 0 16.476u 0 16.478u 0 16.480u 0 16.482u 0 16.484u 0 16.486u 0 16.488u 0
++ 16.490u 0 16.492u 0 16.494u 0 16.496u 0 16.498u 0 16.500u 0 16.502u 0 16.504u 0 16.506u 0 16.508u 0
++ 16.510u 0 16.512u 0 16.514u 0 16.516u 0 16.518u 0 16.520u 0 16.522u 0 16.524u 0 16.526u 0 16.528u 0
++ 16.530u 0 16.532u 0 16.534u 0 16.536u 0 16.538u 0 16.540u 0 16.542u 0 16.544u 0 16.546u 0 16.548u 0
++ 16.550u 0 16.552u 0 16.554u 0 16.556u 0 16.558u 0 16.560u 0 16.562u 0 16.564u 0 16.566u 0 16.568u 0
++ 16.570u 0 16.572u 0 16.574u 0 16.576u 0 16.578u 0 16.580u 0 16.582u 0 16.584u 0 16.586u 0 16.588u 0
++ 16.590u 0 16.592u 0 16.594u 0 16.596u 0 16.598u 0 16.600u 0 16.602u 0 16.604u 0 16.606u 0 16.608u 0
++ 16.610u 0 16.612u 0 16.614u 0 16.616u 0 16.618u 0 16.620u 0 16.622u 0 16.624u 0 16.626u 0 16.628u 0
++ 16.630u 0 16.632u 0 16.634u 0 16.636u 0 16.638u 0 16.640u 0 16.642u 0 16.644u 0 16.646u 0 16.648u 0
++ 16.650u 0 16.652u 0 16.654u 0 16.656u 0 16.658u 0 16.660u 0 16.662u 0 16.664u 0 16.666u 0 16.668u 0
++ 16.670u 0 16.672u 0 16.674u 0 16.676u 0 16.678u 0 16.680u 0 16.682u 0 16.684u 0 16.686u 0 16.688u 0
++ 16.690u 0 16.692u 0 16.694u 0 16.696u 0 16.698u 0 16.700u 0 16.702u 0 16.704u 0 16.706u 0 16.708u 0
++ 16.710u 0 16.712u 0 16.714u 0 16.716u 0 16.718u 0 16.720u 0 16.722u 0 16.724u 0 16.726u 0 16.728u 0
++ 16.730u 0 16.732u 0 16.734u 0 16.736u 0 16.738u 0 16.740u 0 16.742u 0 16.744u 0 16.746u 0 16.748u 0
++ 16.750u 0)
 rsteps steps 0 1meg
 
 * Clock-low state of the phase generator as the first Newton guess

@@ -39,14 +39,16 @@ cloadn outn 0 200f
 
 * Lock start
 * Cint starts with the charge that the loop settles to at this supply and temperature, from the fit
-* in lock_start.inc. The reference string starts with the voltages it has under the switched load.
+* in lock_start.inc. The reference string starts with the voltages that it settles to under the switched load.
 * The loop then settles within a few microseconds instead of slewing from an empty hold.
 * vcm is given as well. bias_gen is self-biased through vcm, and at -40 C Newton finds no operating
 * point between its two states unless vcm is given.
 .include benches/lock_start.inc
 .ic v(xtune.x)={lock_vcm} v(vc_int)={lock_vcm+lock_lift} v(vc)={lock_vcm+lock_lift} v(vcm)={lock_vcm}
-+ v(vsp)={lock_vcm+0.103} v(xbias.sp1)={lock_vcm+0.078} v(xbias.sp2)={lock_vcm+0.052} v(vdp)={lock_vcm+0.026}
-+ v(vdn)={lock_vcm-0.026} v(xbias.sn2)={lock_vcm-0.052} v(xbias.sn1)={lock_vcm-0.078} v(vsn)={lock_vcm-0.103}
++ v(xbias.vladder)={lock_vcm+lock_centre}
++ v(vsp)={lock_vcm+lock_centre+lock_top} v(xbias.sp1)={lock_vcm+lock_centre+0.75*lock_top} v(xbias.sp2)={lock_vcm+lock_centre+0.5*lock_top}
++ v(vdp)={lock_vcm+lock_centre+0.25*lock_top} v(vdn)={lock_vcm+lock_centre-0.25*lock_bottom} v(xbias.sn2)={lock_vcm+lock_centre-0.5*lock_bottom}
++ v(xbias.sn1)={lock_vcm+lock_centre-0.75*lock_bottom} v(vsn)={lock_vcm+lock_centre-lock_bottom}
 
 * Clock phases start low
 * The two legs of phase_gen wait for each other, and Newton finds no operating point through

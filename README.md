@@ -35,7 +35,7 @@ whose last line reads SIGNOFF PASS is signed off. The two commands below do all 
 on a fresh machine.
 
 ```
-make main    # the whole circuit at typical, from enable with an empty hold, printing its figures
+make main    # the whole circuit at typical, from enable near its lock, printing its figures
 make test    # build from source, the Python tests, then signoff run on each configuration
 ```
 
@@ -143,7 +143,8 @@ time steps.
 
 ## How it works
 
-Each of the eight ladder units is a fully differential NMOS pair with split tails and an NMOS
+Each of the eight ladder units is a fully differential NMOS pair (6 um fingers, wide enough that
+the tails stay saturated at ss_cold) with split tails and an NMOS
 cascode, loaded by cascoded PMOS sources and held at vcm by its own low-gain CMFB. Between
 the two sources sits a 231 kOhm rppd resistor in parallel with a stack of twelve short NMOS
 devices whose gates are the control voltage vc, so vc sets Gm with no DC drop across the
@@ -152,11 +153,11 @@ CL = 2.32 pF and C2 = 0.235 pF as differential equivalents, less each node's par
 
 The replica is the same cell. Its input is dV (about 53 mV) from a string of matched rppd
 units, and one output feeds the summing node x of a two-stage Miller integrator with
-Cint = 20 pF. A 1.586 pF SC resistor, clocked at 4 MHz on two non-overlapping phases,
+Cint = 20 pF. A 1.606 pF SC resistor, clocked at 4 MHz on two non-overlapping phases,
 samples 4 dV from the same string and takes its charge out of x. The loop settles where
 2 Gm dV = fclk Csc 4 dV. Each packet drains the 20 pF string ends, so the SC resistor samples
-slightly less than 4 dV, and Csc is 1.5% above the 1.5625 pF that gives Gm = 12.5 uS, to centre
-the corner. A cell's Gm falls about 0.5% per mV of its input common
+slightly less than 4 dV, and Csc is 2.8% above the 1.5625 pF that gives Gm = 12.5 uS, to centre
+the corner. Both string ends are decoupled to vcm, so they ride on it through power-down. A cell's Gm falls about 0.5% per mV of its input common
 mode, and each cell's output common mode sits a few millivolts off vcm (from +9 mV at ss_cold to
 -7 mV at ff_hot), so the string is centred on a spare gm cell connected as a ladder termination,
 and the replica's inputs sit at the ladder's common mode rather than at vcm. The replica's input and outputs are chopped
@@ -167,7 +168,7 @@ from the integrator output through a 100 kHz rppd and MIM filter.
 The sequencer moves hold and the biases only on a rising clock edge. When en falls, hold
 rises on the next edge, delayed 28 ns by an rppd and MIM so that it lands where the vc_int
 sawtooth crosses its mean. The replica and the SC resistor each reach x through a hold switch
-of their own, which then cuts them off from x and ties them to vcm, and b is tied to vcm as
+of their own (NMOS only, so that no n-well junction leaks into x), which then cuts them off from x and ties them to vcm, and b is tied to vcm as
 well. The biases fall only once the hold is high, and bias_gen then turns every bias off and
 cuts the integrator's output stage in its supply legs. The ripple filter is cut from vc_int,
 so the charge on Cint is kept whatever the ladder's gate leakage does to vc. If no clock edge
@@ -197,6 +198,7 @@ enable.
 | tools/merge_fingers.py | merges the extracted gm cell's parallel fingers into one device each |
 | tools/rules.py | the project's own measure of LU.b and the wide-metal spacing rules on a GDS |
 | tools/crossings.py | runs a bench at the crossings of the supply, temperature and passive ranges |
+| tools/lock_fit.py, tools/wake_fit.py | fit the lock start and the preset lock that the benches start from |
 | tools/results_table.py | writes the results table below from a sign-off run's values.csv |
 | signoff/zamtune.toml, signoff/gm_cell.toml | the whole IP's configuration, and the drawn gm cell's (DRC, LVS, extraction) |
 | signoff/zamtune.limits.toml, signoff/pending | the locked limits and the list of what is still open |
@@ -216,6 +218,8 @@ and extracts it (build/layout/gm_cell_extracted.spice). Nothing under build/ is 
 | `make layout` | the gm cell's GDS and its picture |
 | `make crossings` | the block benches at the eight crossings (doc/crossings.rst) |
 | `make hold-phases` | the hold bench at eight en-fall phases, at tt, ss_hot and ff_hot (doc/hold_phases.rst) |
+| `make lock-fit` | acquire runs at the five corners, and the lock start of the ac, noise, main and hd3 benches (benches/lock_start.inc) |
+| `make wake-fit` | hold runs at tt, ss_hot and ff_hot, and the preset lock of the hold and wake benches (benches/wake_start.inc) |
 
 ## Benches
 
@@ -226,18 +230,20 @@ estimated wire loads. Inputs are fed through 1 kOhm per side, the clock has 2 ns
 the outputs carry 200 fF per side. The whole-circuit benches (main, hd3, wake, idd) run every
 block as transistors with nothing on vc. The sequencer runs as its RTL through d_cosim, except
 in idd, where it is the synthesised netlist of kit cells. The transients run with gear at
-reltol 1e-3, except main, idd and the short benches, which run at 1e-4.
+reltol 1e-3, except the short benches, which run at 1e-4. The decks with the sequencer hold the
+time step to 1 ns around each enable, release and bias turn-off, where a diverging Newton step
+would otherwise stop the run.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| main | whole circuit from enable with an empty hold, tones of 80, 60 and 60 mVpp at 200 kHz, 1 MHz and 3.2 MHz (200 mVpp in sum), measured over 23 to 33 us | pass_db, reject_db, corner_db, ready_us, chop_toggles |
-| hd3 | whole circuit from an empty hold, 200 mVpp at 100 kHz, one period from 23 to 33 us | hd3_dbc |
-| wake | whole circuit locked for 30 us, 1 ms of power-down at 105 C with the clock stopped, then enable with 500 kHz and 1 MHz tones, at wake_count 63 and 8 | wake_error_db, corner_error_pct, vc_step_mv |
-| hold | tuning loop alone with the ladder's load on vc, locked, 1 ms of power-down at 105 C, enable | held state at each event, droop_mv |
+| main | whole circuit from enable, with Cint charged to its fitted lock, tones of 80, 60 and 60 mVpp at 200 kHz, 1 MHz and 3.2 MHz (200 mVpp in sum), measured over 16 to 26 us | pass_db, reject_db, corner_db, ready_us, chop_toggles |
+| hd3 | whole circuit from enable, with Cint charged to its fitted lock, 200 mVpp at 100 kHz, one period from 8 to 18 us | hd3_dbc |
+| wake | whole circuit locked for about 8 us from a preset lock, 1 ms of power-down at 105 C with the clock stopped, then enable with 500 kHz and 1 MHz tones, at wake_count 63 and 8 | wake_error_db, corner_error_pct, vc_step_mv |
+| hold | tuning loop alone with the ladder's load on vc, locked for about 8 us from a preset lock, 1 ms of power-down at 105 C, enable | held state at each event, droop_mv |
 | idd | whole circuit with the synthesised sequencer, active, power-down with the clock running, then power-down with the clock stopped 50 ns after en falls | active_ua, powerdown_ua, powerdown_stopped_ua |
-| ac | tuning loop locked for 10 us from a predicted charge, then AC of the ladder at the vc found | f3db_mhz, ripple_db, stopband_db |
+| ac | tuning loop locked for 8 us from the fitted lock start, then AC of the ladder at the vc found | f3db_mhz, ripple_db, stopband_db |
 | noise | the same lock for 6 us, then .noise of the ladder from 1 kHz to 10 MHz | noise_uvrms |
-| acquire | tuning loop from an empty hold for 100 us | vc_error_pct |
+| acquire | tuning loop from an empty hold for 88 us | vc_error_pct |
 | cmfb | common-mode loop gain of the units on n1, nl and n3, two AC runs | pm_deg |
 | integrator | Miller integrator loop gain at both ends of the vc range | pm_deg |
 | vcm_buffer | loop gain of the vcm buffer with its real load | pm_deg |

@@ -189,7 +189,7 @@ still to come, and where it stands in signoff/pending.
    * - V15
      - With the hold taken at a random point of the chop cycle, a replica offset of 5 mV leaves vc_int up to about 12 mV peak to peak from the chop triangle, about 2% at the hold, and the hold bench sweeps only clock phases.
      - breaks wake_corner under mismatch
-     - Still open. The hold can wait for the middle of a chop half-period, which keeps the biases on for up to eight more cycles after en falls. Halving dV doubles the weight of the offset.
+     - Still open. The hold can wait for the middle of a chop half-period, which keeps the biases on for up to eight more cycles after en falls. Halving dV doubles the weight of the offset. A sequencer that takes the hold at the triangle's mean crossing kept the held charge within 1.7 mV of the locked mean over the chop period (11.7 mV before), but its slower en_slow raised the power-down current, so it is not in the tree yet (see "Hold at a chop phase raising the power-down current" under Design failures).
      - still open, listed in signoff/pending
    * - V16
      - Power-on with en high never clears the synchroniser, so ready can rise with vc untuned.

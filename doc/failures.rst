@@ -210,6 +210,18 @@ Predicted lock start biased by the operating point
    predicted 0.90 V against a locked 0.78 V. The locks start from an empty hold instead,
    which takes about 15 us at tt.
 
+Hold at a chop phase raising the power-down current
+   A sequencer that takes the hold where the chop triangle crosses its mean (it toggles chop on
+   the first clock edge with en low if the triangle is moving away from its mean, and takes the
+   hold 0 to 4 cycles later) held the charge within 1.7 mV of the locked mean at six en-fall
+   points over one chop period and three mismatch samples, against 11.7 mV with the hold taken
+   on the next clock edge (hold bench at tt and 105 C, schematic blocks, extracted gm cell). It
+   needs en_slow to wait longer, and with en_slow at 800 kOhm and 3.5 pF a copy of the idd run
+   gave 0.283 uA in power-down with the clock running, against 0.048 uA, because the slow RC
+   leaves the en_slow buffer's input near 0.3 V for microseconds and its first stage conducts.
+   That sequencer is not in the tree. A pull-down on the RC node once en_slow has fallen would
+   remove the current, and has not been simulated.
+
 Whole circuit
 -------------
 
@@ -514,7 +526,12 @@ Time step too small at the enable edge, again
    CI job of af1d7fc, before that deck change, main at ss_cold, idd and the hold deck at tt
    stopped this way, the hold deck at 20.2 us, where its preset lock starts. The main, hd3 and
    idd decks now carry it, and the hold and wake decks hold the step short for 100 ns after both
-   of their enable edges, with trtol 3. The hold deck then ran at tt, ss_hot and ff_hot.
+   of their enable edges, with trtol 3. The hold deck then ran at tt, ss_hot and ff_hot. The idd
+   deck then stopped the same way 25 ns after its second enable edge, and with the preset lock
+   refitted for the wide gm cell the hold deck stopped at the hold (tt) and at the first release
+   (ss_hot). The decks now hold the step to 1 ns after every enable edge and around every
+   release and bias turn-off that they contain. The hold deck then ran through at tt, ss_hot and
+   ff_hot, and the idd deck at tt.
 
 Main tones twice the full scale
    The main deck's three tones had peaks of 80, 60 and 60 mV on the differential input, 400 mVpp

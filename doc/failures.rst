@@ -222,6 +222,14 @@ Hold at a chop phase raising the power-down current
    That sequencer is not in the tree. A pull-down on the RC node once en_slow has fallen would
    remove the current, and has not been simulated.
 
+vcm start-up slowed by the wider gm cell
+   With the gm cell's input pair and cascodes widened (m = 8 cascodes), the bias_startup bench
+   took 1.71 to 2.46 us from vcm = 0 (CI job of de08b28), against at most 1.97 us before, and
+   missed its 2 us at four corners. The nine cells' cascode gates load vcm twice as much, and the
+   vcm buffer charges them more slowly. A copy of the bench at ss_cold with vsn decoupled to vss
+   again gave 2.53 us, so the string change made at the same time is not the cause. No fix is in
+   the tree yet.
+
 Whole circuit
 -------------
 

@@ -42,75 +42,56 @@ make test    # build from source, the Python tests, then signoff run on each con
 ## Results
 
 The table below is from one `signoff run signoff/zamtune.toml` in the CI job on a clean clone
-of commit 61519b6 on 8 cores (later commits change only documents, tests and this table's
-script), and was written by `tools/results_table.py` from that run's values.csv.
-The gm cell is simulated as its extracted layout in every bench (the eight ladder units and
-the replica), and every other block as its schematic, which is why signoff calls these values
-"on the schematic". Corners are the locked ones: tt (1.2 V, 27 C), and ss and ff at 1.08 and
-1.32 V, -40 and 105 C, with the passives' worst and best cases. The gm cell alone passes
-`signoff run signoff/gm_cell.toml` (DRC, LVS, extraction and gm_rout on the extracted cell).
-
-The string centred on the ladder's common mode, its 20 pF ends and the raised Csc came after
-that run. The CI job on a clean clone of commit af1d7fc gave the figures below. In that job the
-main deck at ss_cold, the idd deck and the hold deck at tt stopped with "timestep too small",
-and those rows stand in signoff/pending; main met every row at tt, ss_hot, ff_cold and ff_hot,
-with the 1 MHz tone 2.38 to 2.83 dB under the 200 kHz tone.
+of commit de08b28 on 8 cores (later commits change only documents and signoff/pending), and was
+written by `tools/results_table.py` from that run's values.csv. The gm cell is simulated as its
+extracted layout in every bench (the eight ladder units, the replica and the spare cell that
+centres the reference string), and every other block as its schematic, which is why signoff
+calls these values "on the schematic". Corners are the locked ones: tt (1.2 V, 27 C), and ss and
+ff at 1.08 and 1.32 V, -40 and 105 C, with the passives' worst and best cases. The gm cell
+alone passes `signoff run signoff/gm_cell.toml` (DRC, LVS, extraction and gm_rout on the
+extracted cell).
 
 | Row | Limit | Values by corner | Status |
 |---|---|---|---|
-| wake_corner | at most 1.5 % | tt 0.784, ss_hot 1.024, ff_hot 1.647 | pending (1 of 3 outside) |
-| wake_corner_count8 | at most 1.5 % | tt 11.37, ss_hot 15.07, ff_hot 10.30 | pending (3 of 3 outside) |
-| wake_step | at most 5 mV | tt 5.727, ss_hot 4.423, ff_hot 6.933 | pending (2 of 3 outside) |
-| wake_step_count8 | at most 5 mV | tt 0.119, ss_hot 3.630, ff_hot 0.610 | met |
-| f3db | 0.95 to 1.05 MHz | tt 1.008, ss_hot 1.027, ss_cold 0.9687, ff_cold 0.9991, ff_hot 1.019 | met |
-| f3db_mismatch | 0.95 to 1.05 MHz | 10 samples at tt: 0.9794 to 1.055 | pending (1 of 10 outside) |
-| ripple, stopband | at most 1 dB, at least 26 dB | 0.459 to 0.611 dB, 39.32 to 40.25 dB over the corners and samples | met |
-| hd3 | at most -40 dBc | tt -65.57, ss_hot -56.34, ss_cold -37.97, ff_cold -48.95, ff_hot -50.83 | pending (1 of 5 outside) |
-
-The CI job took 51.9 min of wall time and 302 CPU minutes while other simulations shared the
-machine. The full table of the earlier run follows.
-
-| Row | Limit | Values by corner | Status |
-|---|---|---|---|
-| f3db | 0.95 to 1.05 MHz | tt 0.9764, ss_hot 0.9677, ss_cold 0.8772, ff_cold 1.001, ff_hot 1.027 | pending (1 of 5 outside) |
-| f3db_mismatch | 0.95 to 1.05 MHz | 10 samples at tt: 0.9475 to 1.053 | pending (2 of 10 outside) |
-| ripple | at most 1 dB | tt 0.4872, ss_hot 0.5643, ss_cold 0.5226, ff_cold 0.5196, ff_hot 0.5352 | met |
-| stopband | at least 26 dB | tt 39.8, ss_hot 39.59, ss_cold 39.77, ff_cold 39.96, ff_hot 39.83 | met |
-| stopband_mismatch | at least 26 dB | 10 samples at tt: 39.53 to 40.27 | met |
-| hd3 | at most -40 dBc | tt -66.93, ss_hot -55.15, ss_cold -37.21, ff_cold -48.97, ff_hot -50.86 | pending (1 of 5 outside) |
-| hd3_stretch | at most -50 dBc | tt -66.93, ss_hot -55.15, ss_cold -37.21, ff_cold -48.97, ff_hot -50.86 | stretch, not met (2 of 5 outside) |
-| noise_stretch | at most 200 uVrms | tt 292.3, ss_hot 276.3, ss_cold 256.4, ff_cold 310, ff_hot 335.6 | stretch, not met (5 of 5 outside) |
-| wake | at most 0.5 dB | tt 0.005968, ss_hot 0.01651, ff_hot 0.01111 | met |
-| acquire | at most 1 % | tt 0.004362, ss_hot 0.001163, ss_cold 0.002911, ff_cold 0.005225, ff_hot 0.0008922 | met |
-| idd_active | at most 400 uA | tt 336.2 | met |
-| idd_powerdown | at most 0.5 uA | tt 0.04827 | met |
-| main_pass_tt | -1 to 1 dB | tt -0.2726 | met |
-| main_reject_tt | at least 26 dB | tt 42.12 | met |
-| main_pass | -1 to 1 dB | tt -0.2726, ss_hot -0.1074, ss_cold 0.3609, ff_cold -0.5186, ff_hot -0.6617 | met |
-| main_reject | at least 26 dB | tt 42.12, ss_hot 41.53, ss_cold 40.31, ff_cold 43.63, ff_hot 43.42 | met |
-| cmfb_stability | at least 55 deg | tt 61.68, ss_hot 67.07, ss_cold 59.82, ff_cold 56.18, ff_hot 65.94 | met |
-| integrator_stability | at least 55 deg | tt 69.09, ss_hot 72.21, ss_cold 78.2, ff_cold 66.67, ff_hot 64.81 | met |
-| startup | at most 2 us | tt 0.812, ss_hot 0.822, ss_cold 0.832, ff_cold 0.822, ff_hot 0.827 | met |
+| f3db | 0.95 to 1.05 MHz | tt 0.9931, ss_hot 1.033, ss_cold 0.9766, ff_cold 0.9733, ff_hot 0.9837 | met |
+| f3db_mismatch | 0.95 to 1.05 MHz | 10 samples at tt: 0.9471 to 1.015 | pending (1 of 10 outside) |
+| ripple | at most 1 dB | tt 0.5223, ss_hot 0.7076, ss_cold 0.4916, ff_cold 0.5713, ff_hot 0.5852 | met |
+| stopband | at least 26 dB | tt 40.16, ss_hot 39.83, ss_cold 40.07, ff_cold 40.39, ff_hot 40.42 | met |
+| stopband_mismatch | at least 26 dB | 10 samples at tt: 39.73 to 40.57 | met |
+| hd3 | at most -40 dBc | tt -65.02, ss_hot -57.62, ss_cold -45.08, ff_cold -47.73, ff_hot -46.44 | met |
+| hd3_stretch | at most -50 dBc | tt -65.02, ss_hot -57.62, ss_cold -45.08, ff_cold -47.73, ff_hot -46.44 | stretch, not met (3 of 5 outside) |
+| noise_stretch | at most 200 uVrms | tt 285.3, ss_hot 264, ss_cold 239.9, ff_cold 311.4, ff_hot 334.8 | stretch, not met (5 of 5 outside) |
+| wake | at most 0.5 dB | tt 0.002653, ss_hot 0.003446, ff_hot 0.0046 | met |
+| acquire | at most 1 % | tt 0.004875, ss_hot 5.4e-05, ss_cold 0.00225, ff_cold 0.0001686, ff_hot 0.001872 | met |
+| idd_active | at most 400 uA | tt 370.5 | met |
+| idd_powerdown | at most 0.5 uA | tt 0.0496 | met |
+| main_pass_tt | -1 to 1 dB | tt -0.2919 | met |
+| main_reject_tt | at least 26 dB | tt 42.67 | met |
+| main_pass | -1 to 1 dB | tt -0.2919, ss_hot -0.21, ss_cold 0.05862, ff_cold -0.5296, ff_hot -0.6937 | met |
+| main_reject | at least 26 dB | tt 42.67, ss_hot 42.69, ss_cold 42.34, ff_cold 43.37, ff_hot 42.97 | met |
+| cmfb_stability | at least 55 deg | tt 66.98, ss_hot 72.05, ss_cold 64.12, ff_cold 62.07, ff_hot 76.45 | met |
+| integrator_stability | at least 55 deg | tt 66.63, ss_hot 71.31, ss_cold 77.98, ff_cold 63.33, ff_hot 62.37 | met |
+| startup | at most 2 us | tt 1.042, ss_hot 1.037, ss_cold 0.757, ff_cold 1.052, ff_hot 1.097 | met |
 | model_agreement | at most 3 % | not measured | pending |
 | logic_bench | at most 0 | not measured | pending |
 | logic_reset | at most 0 | not measured | pending |
 | slack_slow | at least 0 ns | not measured | pending |
 | slack_fast | at least 0 ns | not measured | pending |
 | route_violations | at most 0 | not measured | pending |
-| gm_rout | at least 150 | tt 329.7, ss_hot 211.1, ss_cold 367.1, ff_cold 405.8, ff_hot 189.8 | met |
-| gm_at_vcm | at most 8.75 uS | tt 6.724, ss_hot 6.499, ss_cold 6.609, ff_cold 7.463, ff_hot 6.89 | met |
-| replica_offset | at most 12.5 nA | tt 0.2144, ss_hot 2.176, ss_cold 1.512, ff_cold 0.7162, ff_hot 1.722 | met |
-| main_corner | -4.25 to -1.67 dB | tt -3.43, ss_hot -3.676, ss_cold -6.578, ff_cold -2.709, ff_hot -2.219 | pending (1 of 5 outside) |
+| gm_rout | at least 150 | tt 328.8, ss_hot 203.7, ss_cold 362.2, ff_cold 421.6, ff_hot 176.6 | met |
+| gm_at_vcm | at most 8.75 uS | tt 5.939, ss_hot 5.26, ss_cold 5.987, ff_cold 6.739, ff_hot 5.92 | met |
+| replica_offset | at most 12.5 nA | tt 0.1419, ss_hot 1.146, ss_cold 1.129, ff_cold 0.4901, ff_hot 1.22 | met |
+| main_corner | -4.25 to -1.67 dB | tt -3.166, ss_hot -1.972, ss_cold -3.359, ff_cold -3.346, ff_hot -3.411 | met |
 | main_ready | 3 to 3.75 us | tt 3.263, ss_hot 3.264, ss_cold 3.264, ff_cold 3.263, ff_hot 3.263 | met |
 | main_chop | at least 4 | tt 5, ss_hot 5, ss_cold 5, ff_cold 5, ff_hot 5 | met |
-| hold_droop | at most 5 mV | tt 2.081, ss_hot 0.636, ff_hot 7.75 | pending (1 of 3 outside) |
-| wake_corner | at most 1.5 % | tt 1.102, ss_hot 0.5477, ff_hot 2.23 | pending (1 of 3 outside) |
-| wake_corner_count8 | at most 1.5 % | tt 2.271, ss_hot 3.505, ff_hot 1.756 | pending (3 of 3 outside) |
-| wake_step | at most 5 mV | tt 5.872, ss_hot 4.542, ff_hot 7.119 | pending (2 of 3 outside) |
-| wake_step_count8 | at most 5 mV | tt 4.891, ss_hot 3.346, ff_hot 5.956 | pending (1 of 3 outside) |
-| idd_powerdown_stopped | at most 0.5 uA | tt 0.05024 | met |
-| bias_startup | at most 2 us | tt 1.638, ss_hot 1.648, ss_cold 1.853, ff_cold 1.56, ff_hot 1.25 | met |
-| vcm_buffer_stability | at least 55 deg | tt 67.31, ss_hot 72.6, ss_cold 64.7, ff_cold 62.65, ff_hot 70 | met |
+| hold_droop | at most 5 mV | tt 0.2625, ss_hot 0.4712, ff_hot 3.24 | met |
+| wake_corner | at most 1.5 % | tt 0.09078, ss_hot 0.05407, ff_hot 0.1707 | met |
+| wake_corner_count8 | at most 1.5 % | tt 1.33, ss_hot 1.115, ff_hot 1.341 | met |
+| wake_step | at most 5 mV | tt 5.399, ss_hot 5.117, ff_hot 5.619 | pending (3 of 3 outside) |
+| wake_step_count8 | at most 5 mV | tt 6.309, ss_hot 7.676, ff_hot 5.857 | pending (3 of 3 outside) |
+| idd_powerdown_stopped | at most 0.5 uA | tt 0.05104 | met |
+| bias_startup | at most 2 us | tt 2.174, ss_hot 2.14, ss_cold 2.464, ff_cold 2.073, ff_hot 1.71 | pending (4 of 5 outside) |
+| vcm_buffer_stability | at least 55 deg | tt 74.83, ss_hot 78.33, ss_cold 72.65, ff_cold 71.64, ff_hot 76.74 | met |
 
 Every row marked pending stands in signoff/pending with its reason and its best figure, and
 so do the Verilog-A model, the sequencer's own benches and flow, the drawn ladder and the
@@ -119,27 +100,25 @@ ranges are in doc/crossings.rst, and the hold phase sweep in doc/hold_phases.rst
 
 ## Run time
 
-The CI job took 45.9 minutes of wall time on 8 cores and 297 CPU minutes summed over every
+The CI job took 37.9 minutes of wall time on 8 cores and 237.6 CPU minutes summed over every
 process it ran, against an aim of 30 minutes and 200 CPU minutes, so a 2-core machine would not
 finish it within CI's 120 minutes. The budget stands in signoff/pending. The table gives the
 time from each run's deck to the end of its log in that job, which with one thread a run and
-no more runs than cores is close to its CPU time. The transients run with gear at reltol 1e-3
-(main, idd and the short benches at 1e-4), the decks with the XSPICE sequencer set xtrtol = 7,
-and the wake deck's tones start 2 us before enable so that the 1 ms of power-down runs on long
-time steps.
+no more runs than cores is close to its CPU time. The transients run with gear at reltol 1e-3,
+and the decks with the XSPICE sequencer set xtrtol = 3.
 
 | Bench | Runs | Time of one run (s) | Sum (min) |
 |---|---|---|---|
-| wake (60 us active, 1 ms of power-down) | 6 | 839 to 951 | 90.8 |
-| main (33 us) | 5 | 713 to 818 | 63.8 |
-| acquire (100 us of the tuning loop) | 5 | 372 to 483 | 37.5 |
-| ac (10 us lock, then AC) | 15 | 121 to 168 | 35.1 |
-| hd3 (33 us) | 5 | 329 to 419 | 31.7 |
-| idd (20 us) | 1 | 934 | 15.6 |
-| hold (34 us active of the tuning loop, 1 ms of power-down) | 3 | 224 to 253 | 11.9 |
-| noise (6 us lock, then .noise) | 5 | 63 to 89 | 6.7 |
-| bias_startup, integrator, startup, vcm_buffer, cmfb, gm, replica | 5 each | 1 to 16 | 2.6 |
-| total | | | 295.8 |
+| wake (about 8 us locked, 1 ms of power-down, 30 us after enable) | 6 | 691 to 843 | 77.2 |
+| main (26 us) | 5 | 392 to 504 | 36.5 |
+| ac (8 us lock, then AC) | 15 | 106 to 157 | 35.7 |
+| acquire (88 us of the tuning loop) | 5 | 333 to 453 | 34.9 |
+| hd3 (18 us) | 5 | 306 to 375 | 28.3 |
+| idd (20 us) | 1 | 638 | 10.6 |
+| noise (6 us lock, then .noise) | 5 | 71 to 105 | 7.4 |
+| hold (about 8 us locked of the tuning loop, 1 ms of power-down) | 3 | 121 to 131 | 6.4 |
+| bias_startup, integrator, vcm_buffer, startup, cmfb, gm, replica | 5 each | 1 to 13 | 2.8 |
+| total | | | 239.6 |
 
 ## How it works
 

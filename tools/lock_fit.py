@@ -11,30 +11,44 @@ import numpy as np
 QUANTITIES = ("lift", "vcm", "vc", "centre", "top", "bottom")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 NOMINAL_SUPPLY = 1.2
-LINE = re.compile(r"^lock_(\w+) = (\S+)\s*$")
 
 
 class FitError(Exception):
     pass
 
 
-def read_lock(path):
-    """The lock_* figures that the acquire deck echoes at the end of its run."""
+def read_figures(path, prefix, names):
+    """The PREFIX_* figures that a deck echoes at the end of its run, each of names required."""
     if not os.path.isfile(path):
         raise FitError(f"{path}: no such file")
+    line_pattern = re.compile(rf"^{prefix}_(\w+) = (\S+)\s*$")
     found = {}
     with open(path) as handle:
         for line in handle:
-            match = LINE.match(line)
+            match = line_pattern.match(line)
             if match:
                 try:
                     found[match.group(1)] = float(match.group(2))
                 except ValueError:
-                    raise FitError(f"{path}: lock_{match.group(1)} is not a number") from None
-    missing = [name for name in QUANTITIES + ("vdd", "celsius") if name not in found]
+                    raise FitError(f"{path}: {prefix}_{match.group(1)} is not a number") from None
+    missing = [name for name in names if name not in found]
     if missing:
-        raise FitError(f"{path}: no lock_{', lock_'.join(missing)}")
+        raise FitError(f"{path}: no {prefix}_" + f", {prefix}_".join(missing))
     return found
+
+
+def read_lock(path):
+    """The lock_* figures that the acquire deck echoes at the end of its run."""
+    return read_figures(path, "lock", QUANTITIES + ("vdd", "celsius"))
+
+
+def write_include(tool, quantities, result, text, out):
+    """Print each quantity's worst residual, then write the include."""
+    for name in quantities:
+        print(f"{tool}: {name} within {result[name][1] * 1e3:.3f} mV")
+    with open(out, "w") as handle:
+        handle.write(text)
+    print(f"{tool}: wrote {out}")
 
 
 def terms(supply, celsius):
@@ -106,11 +120,8 @@ def main(argv=None):
         print(f"lock_fit: {error}", file=sys.stderr)
         return 1
 
-    for name in QUANTITIES:
-        print(f"lock_fit: {name} within {result[name][1] * 1e3:.3f} mV")
-    with open(args.out, "w") as handle:
-        handle.write(include_text(result, os.path.normpath(args.runs), corners))
-    print(f"lock_fit: wrote {args.out}")
+    write_include("lock_fit", QUANTITIES, result,
+                  include_text(result, os.path.normpath(args.runs), corners), args.out)
     return 0
 
 

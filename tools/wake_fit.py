@@ -3,15 +3,16 @@
 
 import argparse
 import os
-import re
 import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lock_fit import FitError, read_figures, write_include  # noqa: E402
+
 QUANTITIES = ("vcm", "x", "held", "top", "bottom")
 CORNERS = ("tt", "ss_hot", "ff_hot")
 NOMINAL_SUPPLY = 1.2
-LINE = re.compile(r"^wake_(\w+) = (\S+)\s*$")
 MEANING = {
     "vcm": "vcm",
     "x": "x - vcm, the summing node",
@@ -19,10 +20,6 @@ MEANING = {
     "top": "vsp - vcm, the top string end",
     "bottom": "vsn - vcm, the bottom string end",
 }
-
-
-class FitError(Exception):
-    pass
 
 
 def run_log(folder, corner):
@@ -39,21 +36,7 @@ def run_log(folder, corner):
 
 def read_lock(path):
     """The wake_* figures that the hold deck echoes after its lock."""
-    if not os.path.isfile(path):
-        raise FitError(f"{path}: no such file")
-    found = {}
-    with open(path) as handle:
-        for line in handle:
-            match = LINE.match(line)
-            if match:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise FitError(f"{path}: wake_{match.group(1)} is not a number") from None
-    missing = [name for name in QUANTITIES + ("vdd",) if name not in found]
-    if missing:
-        raise FitError(f"{path}: no wake_{', wake_'.join(missing)}")
-    return found
+    return read_figures(path, "wake", QUANTITIES + ("vdd",))
 
 
 def fit(records):
@@ -112,11 +95,8 @@ def main(argv=None):
         print(f"wake_fit: {error}", file=sys.stderr)
         return 1
 
-    for name in QUANTITIES:
-        print(f"wake_fit: {name} within {result[name][1] * 1e3:.3f} mV")
-    with open(args.out, "w") as handle:
-        handle.write(include_text(result, os.path.normpath(args.runs), corners))
-    print(f"wake_fit: wrote {args.out}")
+    write_include("wake_fit", QUANTITIES, result,
+                  include_text(result, os.path.normpath(args.runs), corners), args.out)
     return 0
 
 

@@ -10,10 +10,14 @@ gm cell), moves its models, supply and temperature, runs it, and judges every fi
 row of signoff/zamtune.toml names against that row's limits. signoff runs only the configured
 corners, which is why the script reads the limits itself for these runs outside CI.
 
-Every run finished and every judged figure met its row. The lowest margins were gm_rout at
-ff_hot_lv (156 against 150) and the CMFB phase margin at ss_bcs_cold (56.8 against 55
-degrees). HD3 of one cell alone reaches -45.9 dBc at the slow and cold crossings, which no row
-judges; the filter's hd3 row is run at the five corners in CI.
+Every run finished. The gm cell and the biases were last run here after the gm cell's input
+pair and cascodes were widened and the string end vsn was decoupled to vcm. Two rows miss at
+crossings, and both stand in signoff/pending. gm_rout gives 146.3 at ff_hot_lv (fast, 1.08 V,
+105 C) against 150, while the five corners give 177 at least. bias_startup misses at five
+crossings (2.13 to 2.43 us against 2 us), as it does at four of the five corners, because the
+widened cells load vcm more. The lowest CMFB phase margin is 62.1 degrees at ss_bcs_cold. HD3
+of one cell alone is -55.2 dBc at worst (ff_hot_lv and ff_wcs_hot), which no row judges; the
+filter's hd3 row is run at the five corners in CI.
 
 The table below was written by the script (build/crossings/table.rst) and copied here
 unchanged.
@@ -30,385 +34,385 @@ unchanged.
    * - gm
      - ss_cold_hv (ss, 1.32 V, -40 C, wcs)
      - gm_at_vcm (gm_vcm_us)
-     - 6.609
+     - 5.987
      - at most 8.75 uS
      - met
    * - gm
      - ss_cold_hv (ss, 1.32 V, -40 C, wcs)
      - gm_rout (gm_rout)
-     - 498.1
+     - 496.3
      - at least 150
      - met
    * - gm
      - ss_hot_hv (ss, 1.32 V, 105 C, wcs)
      - gm_at_vcm (gm_vcm_us)
-     - 6.499
+     - 5.26
      - at most 8.75 uS
      - met
    * - gm
      - ss_hot_hv (ss, 1.32 V, 105 C, wcs)
      - gm_rout (gm_rout)
-     - 280.7
+     - 271.2
      - at least 150
      - met
    * - gm
      - ff_hot_lv (ff, 1.08 V, 105 C, bcs)
      - gm_at_vcm (gm_vcm_us)
-     - 6.89
+     - 5.92
      - at most 8.75 uS
      - met
    * - gm
      - ff_hot_lv (ff, 1.08 V, 105 C, bcs)
      - gm_rout (gm_rout)
-     - 156.3
+     - 146.3
      - at least 150
-     - met
+     - missed
    * - gm
      - ff_cold_lv (ff, 1.08 V, -40 C, bcs)
      - gm_at_vcm (gm_vcm_us)
-     - 7.464
+     - 6.739
      - at most 8.75 uS
      - met
    * - gm
      - ff_cold_lv (ff, 1.08 V, -40 C, bcs)
      - gm_rout (gm_rout)
-     - 304.9
+     - 310.4
      - at least 150
      - met
    * - gm
      - ss_bcs_cold (ss, 1.08 V, -40 C, bcs)
      - gm_at_vcm (gm_vcm_us)
-     - 7.253
+     - 6.666
      - at most 8.75 uS
      - met
    * - gm
      - ss_bcs_cold (ss, 1.08 V, -40 C, bcs)
      - gm_rout (gm_rout)
-     - 367.1
+     - 362.2
      - at least 150
      - met
    * - gm
      - ss_bcs_hot (ss, 1.08 V, 105 C, bcs)
      - gm_at_vcm (gm_vcm_us)
-     - 7.064
+     - 5.879
      - at most 8.75 uS
      - met
    * - gm
      - ss_bcs_hot (ss, 1.08 V, 105 C, bcs)
      - gm_rout (gm_rout)
-     - 211.1
+     - 203.7
      - at least 150
      - met
    * - gm
      - ff_wcs_cold (ff, 1.32 V, -40 C, wcs)
      - gm_at_vcm (gm_vcm_us)
-     - 6.821
+     - 6.059
      - at most 8.75 uS
      - met
    * - gm
      - ff_wcs_cold (ff, 1.32 V, -40 C, wcs)
      - gm_rout (gm_rout)
-     - 405.8
+     - 421.6
      - at least 150
      - met
    * - gm
      - ff_wcs_hot (ff, 1.32 V, 105 C, wcs)
      - gm_at_vcm (gm_vcm_us)
-     - 6.336
+     - 5.312
      - at most 8.75 uS
      - met
    * - gm
      - ff_wcs_hot (ff, 1.32 V, 105 C, wcs)
      - gm_rout (gm_rout)
-     - 189.8
+     - 176.6
      - at least 150
      - met
    * - cmfb
      - ss_cold_hv (ss, 1.32 V, -40 C, wcs)
      - cmfb_stability (pm_deg)
-     - 58.49
+     - 62.84
      - at least 55 deg
      - met
    * - cmfb
      - ss_hot_hv (ss, 1.32 V, 105 C, wcs)
      - cmfb_stability (pm_deg)
-     - 65.67
+     - 70.8
      - at least 55 deg
      - met
    * - cmfb
      - ff_hot_lv (ff, 1.08 V, 105 C, bcs)
      - cmfb_stability (pm_deg)
-     - 67.39
+     - 77.81
      - at least 55 deg
      - met
    * - cmfb
      - ff_cold_lv (ff, 1.08 V, -40 C, bcs)
      - cmfb_stability (pm_deg)
-     - 57.71
+     - 63.52
      - at least 55 deg
      - met
    * - cmfb
      - ss_bcs_cold (ss, 1.08 V, -40 C, bcs)
      - cmfb_stability (pm_deg)
-     - 56.76
+     - 62.12
      - at least 55 deg
      - met
    * - cmfb
      - ss_bcs_hot (ss, 1.08 V, 105 C, bcs)
      - cmfb_stability (pm_deg)
-     - 64.75
+     - 70.83
      - at least 55 deg
      - met
    * - cmfb
      - ff_wcs_cold (ff, 1.32 V, -40 C, wcs)
      - cmfb_stability (pm_deg)
-     - 59.26
+     - 64.02
      - at least 55 deg
      - met
    * - cmfb
      - ff_wcs_hot (ff, 1.32 V, 105 C, wcs)
      - cmfb_stability (pm_deg)
-     - 68.09
+     - 76.96
      - at least 55 deg
      - met
    * - integrator
      - ss_cold_hv (ss, 1.32 V, -40 C, wcs)
      - integrator_stability (pm_deg)
-     - 73.52
+     - 70.8
      - at least 55 deg
      - met
    * - integrator
      - ss_hot_hv (ss, 1.32 V, 105 C, wcs)
-     - integrator_stability (pm_deg)
-     - 70.04
-     - at least 55 deg
-     - met
-   * - integrator
-     - ff_hot_lv (ff, 1.08 V, 105 C, bcs)
-     - integrator_stability (pm_deg)
-     - 65.71
-     - at least 55 deg
-     - met
-   * - integrator
-     - ff_cold_lv (ff, 1.08 V, -40 C, bcs)
      - integrator_stability (pm_deg)
      - 67.69
      - at least 55 deg
      - met
    * - integrator
+     - ff_hot_lv (ff, 1.08 V, 105 C, bcs)
+     - integrator_stability (pm_deg)
+     - 63.91
+     - at least 55 deg
+     - met
+   * - integrator
+     - ff_cold_lv (ff, 1.08 V, -40 C, bcs)
+     - integrator_stability (pm_deg)
+     - 65.26
+     - at least 55 deg
+     - met
+   * - integrator
      - ss_bcs_cold (ss, 1.08 V, -40 C, bcs)
      - integrator_stability (pm_deg)
-     - 69.32
+     - 67.49
      - at least 55 deg
      - met
    * - integrator
      - ss_bcs_hot (ss, 1.08 V, 105 C, bcs)
      - integrator_stability (pm_deg)
-     - 66.45
+     - 64.86
      - at least 55 deg
      - met
    * - integrator
      - ff_wcs_cold (ff, 1.32 V, -40 C, wcs)
      - integrator_stability (pm_deg)
-     - 73.73
+     - 70.5
      - at least 55 deg
      - met
    * - integrator
      - ff_wcs_hot (ff, 1.32 V, 105 C, wcs)
      - integrator_stability (pm_deg)
-     - 70.28
+     - 67.75
      - at least 55 deg
      - met
    * - vcm_buffer
      - ss_cold_hv (ss, 1.32 V, -40 C, wcs)
      - vcm_buffer_stability (pm_deg)
-     - 60.97
+     - 69.98
      - at least 55 deg
      - met
    * - vcm_buffer
      - ss_hot_hv (ss, 1.32 V, 105 C, wcs)
      - vcm_buffer_stability (pm_deg)
-     - 69.52
+     - 76.17
      - at least 55 deg
      - met
    * - vcm_buffer
      - ff_hot_lv (ff, 1.08 V, 105 C, bcs)
      - vcm_buffer_stability (pm_deg)
-     - 72.23
+     - 78.31
      - at least 55 deg
      - met
    * - vcm_buffer
      - ff_cold_lv (ff, 1.08 V, -40 C, bcs)
      - vcm_buffer_stability (pm_deg)
-     - 65.7
+     - 73.94
      - at least 55 deg
      - met
    * - vcm_buffer
      - ss_bcs_cold (ss, 1.08 V, -40 C, bcs)
      - vcm_buffer_stability (pm_deg)
-     - 67.67
+     - 72.61
      - at least 55 deg
      - met
    * - vcm_buffer
      - ss_bcs_hot (ss, 1.08 V, 105 C, bcs)
      - vcm_buffer_stability (pm_deg)
-     - 73.37
+     - 77.63
      - at least 55 deg
      - met
    * - vcm_buffer
      - ff_wcs_cold (ff, 1.32 V, -40 C, wcs)
      - vcm_buffer_stability (pm_deg)
-     - 64.21
+     - 72.32
      - at least 55 deg
      - met
    * - vcm_buffer
      - ff_wcs_hot (ff, 1.32 V, 105 C, wcs)
      - vcm_buffer_stability (pm_deg)
-     - 71.31
+     - 77.34
      - at least 55 deg
      - met
    * - startup
      - ss_cold_hv (ss, 1.32 V, -40 C, wcs)
      - startup (settle_us)
-     - 0.757
+     - 0.642
      - at most 2 us
      - met
    * - startup
      - ss_hot_hv (ss, 1.32 V, 105 C, wcs)
      - startup (settle_us)
-     - 0.812
+     - 1.022
      - at most 2 us
      - met
    * - startup
      - ff_hot_lv (ff, 1.08 V, 105 C, bcs)
      - startup (settle_us)
-     - 0.837
+     - 1.112
      - at most 2 us
      - met
    * - startup
      - ff_cold_lv (ff, 1.08 V, -40 C, bcs)
      - startup (settle_us)
-     - 0.827
+     - 1.057
      - at most 2 us
      - met
    * - startup
      - ss_bcs_cold (ss, 1.08 V, -40 C, bcs)
      - startup (settle_us)
-     - 0.757
+     - 0.847
      - at most 2 us
      - met
    * - startup
      - ss_bcs_hot (ss, 1.08 V, 105 C, bcs)
      - startup (settle_us)
-     - 0.817
+     - 1.032
      - at most 2 us
      - met
    * - startup
      - ff_wcs_cold (ff, 1.32 V, -40 C, wcs)
      - startup (settle_us)
-     - 0.827
+     - 1.057
      - at most 2 us
      - met
    * - startup
      - ff_wcs_hot (ff, 1.32 V, 105 C, wcs)
      - startup (settle_us)
-     - 0.832
+     - 1.102
      - at most 2 us
      - met
    * - bias_startup
      - ss_cold_hv (ss, 1.32 V, -40 C, wcs)
      - bias_startup (startup_us)
-     - 1.849
+     - 2.426
      - at most 2 us
-     - met
+     - missed
    * - bias_startup
      - ss_hot_hv (ss, 1.32 V, 105 C, wcs)
      - bias_startup (startup_us)
-     - 1.636
+     - 2.15
      - at most 2 us
-     - met
+     - missed
    * - bias_startup
      - ff_hot_lv (ff, 1.08 V, 105 C, bcs)
      - bias_startup (startup_us)
-     - 1.271
+     - 1.701
      - at most 2 us
      - met
    * - bias_startup
      - ff_cold_lv (ff, 1.08 V, -40 C, bcs)
      - bias_startup (startup_us)
-     - 1.588
+     - 2.127
      - at most 2 us
-     - met
+     - missed
    * - bias_startup
      - ss_bcs_cold (ss, 1.08 V, -40 C, bcs)
      - bias_startup (startup_us)
-     - 1.671
+     - 2.319
      - at most 2 us
-     - met
+     - missed
    * - bias_startup
      - ss_bcs_hot (ss, 1.08 V, 105 C, bcs)
      - bias_startup (startup_us)
-     - 1.476
+     - 1.968
      - at most 2 us
      - met
    * - bias_startup
      - ff_wcs_cold (ff, 1.32 V, -40 C, wcs)
      - bias_startup (startup_us)
-     - 1.689
+     - 2.18
      - at most 2 us
-     - met
+     - missed
    * - bias_startup
      - ff_wcs_hot (ff, 1.32 V, 105 C, wcs)
      - bias_startup (startup_us)
-     - 1.385
+     - 1.843
      - at most 2 us
      - met
    * - replica
      - ss_cold_hv (ss, 1.32 V, -40 C, wcs)
      - replica_offset (ix_na)
-     - 0.33
+     - 0.2195
      - at most 12.5 nA
      - met
    * - replica
      - ss_hot_hv (ss, 1.32 V, 105 C, wcs)
      - replica_offset (ix_na)
-     - 0.6356
+     - 0.0157
      - at most 12.5 nA
      - met
    * - replica
      - ff_hot_lv (ff, 1.08 V, 105 C, bcs)
      - replica_offset (ix_na)
-     - 0.7371
+     - 0.5897
      - at most 12.5 nA
      - met
    * - replica
      - ff_cold_lv (ff, 1.08 V, -40 C, bcs)
      - replica_offset (ix_na)
-     - 0.2541
+     - 0.1905
      - at most 12.5 nA
      - met
    * - replica
      - ss_bcs_cold (ss, 1.08 V, -40 C, bcs)
      - replica_offset (ix_na)
-     - 4.993
+     - 1.809
      - at most 12.5 nA
      - met
    * - replica
      - ss_bcs_hot (ss, 1.08 V, 105 C, bcs)
      - replica_offset (ix_na)
-     - 5.727
+     - 2.172
      - at most 12.5 nA
      - met
    * - replica
      - ff_wcs_cold (ff, 1.32 V, -40 C, wcs)
      - replica_offset (ix_na)
-     - 1.186
+     - 0.8037
      - at most 12.5 nA
      - met
    * - replica
      - ff_wcs_hot (ff, 1.32 V, 105 C, wcs)
      - replica_offset (ix_na)
-     - 2.875
+     - 1.793
      - at most 12.5 nA
      - met
 

@@ -86,11 +86,15 @@ def write_table(path, entries, command):
 def typical_deck(bench):
     """Have signoff write the bench's deck at tt, and return its folder."""
     print(f"crossings: {bench} at tt through signoff sim", flush=True)
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"],
-                   check=True, stdout=subprocess.DEVNULL)
+    # A row missed at tt makes signoff sim exit 1, and its deck still serves
+    status = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"],
+                            stdout=subprocess.DEVNULL).returncode
     run = Path(f"build/signoff/zamtune.sim.{bench}/spec/{bench}/tt")
     if not (run / "run.sp").is_file():
-        raise SystemExit(f"crossings: signoff wrote no deck in {run}")
+        raise SystemExit(f"crossings: signoff wrote no deck in {run} (exit status {status})")
+    if status:
+        print(f"crossings: signoff sim {bench} exited with status {status} at tt; "
+              "its deck is run at the crossings as written", flush=True)
     return run
 
 

@@ -12,7 +12,10 @@ The values were read from each run's log. The command was::
      --at tfall=30.01u,30.04125u,30.0725u,30.10375u,30.135u,30.16625u,30.1975u,30.22875u \
      --out build/signoff/hold_phases
 
-``make hold-phases`` runs the same sweep at tt, ss_hot and ff_hot. Only the tt part was run.
+``make hold-phases`` runs the same sweep at tt, ss_hot and ff_hot. Only the tt part was run,
+and it was run before the hold switch was made NMOS only, the string end vsn was decoupled to
+vcm and the gm cell was widened. The sweep has not been run again since, so the held charges
+below (about 174 mV) are those of that earlier circuit, against about 234 mV now at tt.
 
 .. list-table::
    :header-rows: 1

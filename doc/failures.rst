@@ -230,6 +230,12 @@ vcm start-up slowed by the wider gm cell
    again gave 2.53 us, so the string change made at the same time is not the cause. No fix is in
    the tree yet.
 
+gm_rout of the widened cell under its row at one crossing
+   After the input pair and cascodes were widened, the gm bench gave Gm·Rout = 146.3 at the
+   ff_hot_lv crossing (fast transistors, 1.08 V, 105 C, best-case passives), against 150 and
+   against 156 there before (make crossings, extracted gm cell). The five locked corners give
+   176.6 at least. The cause is not analysed and no fix is in the tree yet.
+
 Whole circuit
 -------------
 
@@ -583,5 +589,7 @@ Supply current deck stopped at the forced power-down, again
    The idd deck at tt stopped with "timestep too small" at node ibias at 16.56 us, where en_slow
    turns the biases off after the clock has stopped, after the string ends were decoupled to vcm
    and the hold switch made NMOS only. The deck holds the step short only after its first enable.
-   The active and powered-down currents read before the stop were 365.4 uA and 0.0514 uA. Not
-   mended yet.
+   The active and powered-down currents read before the stop were 365.4 uA and 0.0514 uA. The
+   deck now also holds the step to 2 ns from 16.45 to 16.75 us, and in the CI job of de08b28 it
+   ran through and gave 370.5 uA active, 0.050 uA in power-down and 0.051 uA with the clock
+   stopped.

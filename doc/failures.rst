@@ -236,6 +236,12 @@ gm_rout of the widened cell under its row at one crossing
    against 156 there before (make crossings, extracted gm cell). The five locked corners give
    176.6 at least. The cause is not analysed and no fix is in the tree yet.
 
+ready left high with the clock stopped
+   A copy of the idd run at tt with ready written showed ready still high from 16.8 to 20 us, after
+   en fell with the clock stopped 50 ns later and en_slow forced the hold and the biases off. The
+   sequencer clears ready only on a clock edge with en low. Clearing it from en (or en_slow)
+   without a clock would mend it; the sequencer is not changed yet.
+
 Whole circuit
 -------------
 

@@ -11,7 +11,10 @@ YOSYS ?= yosys
 RTL := rtl/wake_sequencer.sv
 OUT := build/rtl
 
-.PHONY: all cosim synth gds extracted layout rules setup pytest main hold-phases crossings lock-fit wake-fit signoff test clean
+# Verilog-A model
+MODEL_OSDI := build/model/zamtune.osdi
+
+.PHONY: model model-hd3 model-duty all cosim synth logic flow flow-netlist gds extracted layout rules setup pytest main hold-phases crossings lock-fit lock-check wake-fit signoff test clean
 
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
@@ -21,7 +24,7 @@ EXTRACTED := $(LAYOUT_OUT)/gm_cell_extracted.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: cosim synth gds extracted
+all: cosim synth gds extracted model
 
 # Install the Python packages that the measurements and tests import
 setup:
@@ -41,9 +44,9 @@ hold-phases: all
 	signoff sim signoff/zamtune.toml hold --corner tt,ss_hot,ff_hot -j 3 \
 	  --at temp=105 --at tfall=30.01u,30.04125u,30.0725u,30.10375u,30.135u,30.16625u,30.1975u,30.22875u --out build/signoff/hold_phases
 
-# Run the block benches at the crossings of the supply, temperature and passive ranges
+# Run the block benches and the ac bench at the crossings of the supply, temperature and passive ranges
 crossings: all
-	$(PYTHON) tools/crossings.py gm cmfb integrator vcm_buffer startup bias_startup replica \
+	$(PYTHON) tools/crossings.py gm cmfb integrator vcm_buffer startup bias_startup replica ac \
 	  --table build/crossings/table.rst
 
 # Fit the lock start of the ac, noise, main and hd3 benches to acquire runs at the five corners
@@ -52,6 +55,14 @@ lock-fit: setup all
 	signoff sim signoff/zamtune.toml acquire --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2
 	$(PYTHON) tools/lock_fit.py build/signoff/zamtune.sim.acquire/spec/acquire --out benches/lock_start.inc
 
+# Lock the ac bench from 100 mV above and below the fitted start, at tt and ss_cold
+# f3db must stay within 0.2 % of its value from the fitted start. A row missed in a run makes
+# signoff sim exit 1, and the check below still judges every run, so that status is ignored.
+lock-check: setup all
+	-signoff sim signoff/zamtune.toml ac --corner tt,ss_cold --samples 0 -j 2 \
+	  --at lock_offset=0,0.1,-0.1 --out build/signoff/lock_check
+	$(PYTHON) tools/lock_check.py build/signoff/lock_check/spec/ac --corners tt,ss_cold
+
 # Fit the preset lock state of the hold and wake benches to hold runs at tt, ss_hot and ff_hot
 # Run it, and commit benches/wake_start.inc, whenever the tuning loop, the string or the gm cell
 # change. Each hold run starts from the preset that it fits, so after a large change run it twice.
@@ -59,6 +70,33 @@ wake-fit: setup all
 	signoff sim signoff/zamtune.toml hold --corner tt,ss_hot,ff_hot --samples 0 -j 2 --at temp=105 \
 	  --out build/signoff/wake_fit
 	$(PYTHON) tools/wake_fit.py build/signoff/wake_fit/spec/hold --out benches/wake_start.inc
+
+# Compile the Verilog-A model with OpenVAF
+# The file is written under another name and moved, because the model bench builds it at
+# every corner and two corners can run at once.
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/zamtune.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@.$$$$.tmp && mv $@.$$$$.tmp $@
+
+# Run the model bench at the five corners, then HD3 of the model against amplitude
+model-hd3: setup model
+	signoff sim signoff/zamtune.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/signoff/model_hd3
+	@for corner in tt ss_hot ss_cold ff_cold ff_hot; do \
+	  echo "model-hd3: $$corner"; \
+	  $(PYTHON) tools/model_hd3.py build/signoff/model_hd3/spec/model/$$corner || exit 1; \
+	done
+
+# Run the model bench at 105 C at tt, ss_hot and ff_hot, then 100 duty cycles of the model
+MODEL_DUTY_OUT ?= build/signoff/model_duty
+
+model-duty: setup model
+	signoff sim signoff/zamtune.toml model --corner tt,ss_hot,ff_hot --at temp=105 -j 2 --out $(MODEL_DUTY_OUT)
+	@for corner in tt ss_hot ff_hot; do \
+	  echo "model-duty: $$corner at 105 C"; \
+	  $(PYTHON) tools/model_duty.py $(MODEL_DUTY_OUT)/spec/model/$${corner}_temp_105.0 || exit 1; \
+	done
 
 # Run every sign-off configuration
 signoff: all
@@ -106,6 +144,40 @@ $(OUT)/wake_sequencer.vvp: $(RTL)
 	@echo "iverilog: $@"
 	@$(IVERILOG) -g2012 -o $@ $(RTL)
 
+# Run the reset test and the self-checking bench in Icarus
+# The reset test starts from unknown registers and fails on any unknown output.
+logic: $(OUT)/wake_sequencer_reset.vvp $(OUT)/wake_sequencer_check.vvp
+	@vvp -n $(OUT)/wake_sequencer_reset.vvp | tee $(OUT)/logic.log
+	@vvp -n $(OUT)/wake_sequencer_check.vvp | tee -a $(OUT)/logic.log
+	@grep -q '^x_outputs = 0$$' $(OUT)/logic.log && grep -q '^failures = 0$$' $(OUT)/logic.log \
+	  || { echo "error: the sequencer's logic tests failed"; exit 1; }
+
+# Place and route the sequencer in the stock flow, and print its violations and slack
+flow:
+	@$(PYTHON) flow/run_flow.py
+
+# Run the reset test and the self-checking bench on the routed netlist
+# The kit's Verilog models leave every flip-flop unknown in Icarus, so the cells are read from
+# their Liberty functions instead. Run make flow first.
+ROUTED := build/flow_orfs/results/ihp-sg13g2/wake_sequencer/base/6_final.v
+
+flow-netlist: $(ROUTED)
+	@mkdir -p $(OUT)
+	@$(YOSYS) -q -p "read_liberty -ignore_miss_func $(LIBERTY); read_verilog $(ROUTED); \
+	  hierarchy -top wake_sequencer; flatten; opt_clean; write_verilog -noattr $(OUT)/wake_sequencer_routed.v"
+	@for test in reset check; do \
+	  $(IVERILOG) -g2012 -o $(OUT)/wake_sequencer_routed_$$test.vvp $(OUT)/wake_sequencer_routed.v \
+	    tests/rtl/wake_sequencer_$$test.sv || exit 1; \
+	  vvp -n $(OUT)/wake_sequencer_routed_$$test.vvp; \
+	done | tee $(OUT)/routed.log
+	@grep -q '^x_outputs = 0$$' $(OUT)/routed.log && grep -q '^failures = 0$$' $(OUT)/routed.log \
+	  || { echo "error: the routed netlist fails the sequencer's logic tests"; exit 1; }
+
+$(OUT)/wake_sequencer_reset.vvp $(OUT)/wake_sequencer_check.vvp: $(OUT)/wake_sequencer_%.vvp: $(RTL) tests/rtl/wake_sequencer_%.sv
+	@mkdir -p $(OUT)
+	@echo "iverilog: $@"
+	@$(IVERILOG) -g2012 -o $@ $^
+
 # Map onto kit cells
 $(OUT)/wake_sequencer_gates.v: $(RTL) $(LIBERTY)
 	@mkdir -p $(OUT)
@@ -141,10 +213,10 @@ $(OUT)/wake_sequencer.sp: $(OUT)/wake_sequencer_gates.v $(OUT)/cell_stubs.v
 	@$(YOSYS) -q -p "read_verilog -lib $(OUT)/cell_stubs.v; \
 	  read_verilog $(OUT)/wake_sequencer_gates.v; \
 	  write_spice -neg vss -pos vdd -nc_prefix unconnected $(OUT)/wake_sequencer_raw.sp"
-	@grep -q '^\.SUBCKT wake_sequencer clk en wake_count\.0 wake_count\.1 wake_count\.2 wake_count\.3 wake_count\.4 wake_count\.5 bias_en hold ready chop$$' \
+	@grep -q '^\.SUBCKT wake_sequencer clk en en_fast wake_count\.0 wake_count\.1 wake_count\.2 wake_count\.3 wake_count\.4 wake_count\.5 bias_en hold ready chop$$' \
 	  $(OUT)/wake_sequencer_raw.sp || { echo "error: the RTL ports changed"; exit 1; }
 	@sed -e 's/wake_count\.\([0-5]\)/wc\1/g' \
-	  -e 's/^\.SUBCKT wake_sequencer .*/.subckt wake_sequencer vdd vss clk en wc0 wc1 wc2 wc3 wc4 wc5 bias_en hold chop ready/' \
+	  -e 's/^\.SUBCKT wake_sequencer .*/.subckt wake_sequencer vdd vss clk en en_fast wc0 wc1 wc2 wc3 wc4 wc5 bias_en hold chop ready/' \
 	  -e 's/^\.ENDS .*/.ends wake_sequencer/' \
 	  -e 's/^X\([0-9]*\) \(.*\) \(sg13g2_[a-z0-9_]*\)$$/x\1 \2 vdd vss \3/' \
 	  -e '/^x/s/\([a-z_]\)\.\([0-9]\)/\1_\2/g' \

@@ -28,9 +28,9 @@ xinvhold holdb hold vdd 0 sg13g2_inv_1
 xtuning vdd 0 vc vc_int vcm vbn vbp vbc vbo vdp vdn vsp vsn ph1 ph1b ph2 ph2b hold holdb chop chopb act actb tuning
 
 * Ladder load on vc
-* The gates of the twelve-device triode stacks in the eight ladder units, with their wiring in the
-* extracted cell, about 40 fF per unit.
-cladder vc 0 0.32p
+* The gates of the twenty-four-device triode stacks in the eight ladder units, with their wiring in
+* the extracted cell, 79.5 fF per unit at the tuned vc and tt.
+cladder vc 0 0.64p
 
 * Empty hold
 * Zero charge on Cint: the summing node, the integrator output and the filter all start together.
@@ -43,7 +43,11 @@ cladder vc 0 0.32p
 + v(xphase.set1b)={vdd} v(xphase.slow1)={vdd} v(xphase.del1b)={vdd}
 + v(xphase.set2b)=0 v(xphase.slow2)=0 v(xphase.del2b)=0 v(xphase.clkb)={vdd}
 
-.options method=gear reltol=1e-3
+* Hold floating nodes in the first operating point
+* Add 1 TOhm from every node to ground, as main and hd3 do. In power-down the inner nodes of the
+* replica's and the spare cell's twenty-four-device stacks are held only by junction leakage, and
+* at ss_cold the operating point failed without it.
+.options method=gear reltol=1e-3 rshunt=1e12
 .control
 save vc vc_int vcm xtuning.x vdd vsp vsn xbias.vladder
 tran 10n 88u

@@ -35,10 +35,10 @@ rcount4 count_low wc4 1k
 rcount5 count_low wc5 1k
 
 * Tuning loop with its ladder load
-* The ladder is left out, and its twelve-device triode stacks load vc with about 40 fF per unit.
+* The ladder is left out, and its twenty-four-device triode stacks load vc with about 80 fF per unit.
 * In power-down vc is cut from vc_int, so the stacks' gate leakage does not reach the held charge.
 .subckt ladder vdd vss inp inn outp outn vc vcm vbn vbp vbc
-cload vc vss 0.32p
+cload vc vss 0.64p
 rloadp outp vcm 100k
 rloadn outn vcm 100k
 .ends ladder

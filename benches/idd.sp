@@ -57,7 +57,8 @@ cready ready 0 200f
 * A Newton step that diverges leaves NaN in the solution, and every retry starts from it, because
 * the kit's OSDI models take no predictor, so the run stops with "timestep too small". It happens
 * most often as the biases start. Breakpoints every 1 ns hold the step short there, after both
-* enable edges and, every 2 ns, where en_slow turns the biases off with the clock stopped.
+* enable edges and where the hold turns the biases off with the clock running, and every 2 ns
+* where en_slow turns them off with the clock stopped.
 vsteps steps 0 pwl(0 0
 + 0.100u 0 0.101u 0 0.102u 0 0.103u 0 0.104u 0 0.105u 0 0.106u 0 0.107u 0 0.108u 0 0.109u 0
 + 0.110u 0 0.111u 0 0.112u 0 0.113u 0 0.114u 0 0.115u 0 0.116u 0 0.117u 0 0.118u 0 0.119u 0
@@ -69,6 +70,17 @@ vsteps steps 0 pwl(0 0
 + 0.170u 0 0.171u 0 0.172u 0 0.173u 0 0.174u 0 0.175u 0 0.176u 0 0.177u 0 0.178u 0 0.179u 0
 + 0.180u 0 0.181u 0 0.182u 0 0.183u 0 0.184u 0 0.185u 0 0.186u 0 0.187u 0 0.188u 0 0.189u 0
 + 0.190u 0 0.191u 0 0.192u 0 0.193u 0 0.194u 0 0.195u 0 0.196u 0 0.197u 0 0.198u 0 0.199u 0
++ 6.000u 0 6.001u 0 6.002u 0 6.003u 0 6.004u 0 6.005u 0 6.006u 0 6.007u 0 6.008u 0 6.009u 0
++ 6.010u 0 6.011u 0 6.012u 0 6.013u 0 6.014u 0 6.015u 0 6.016u 0 6.017u 0 6.018u 0 6.019u 0
++ 6.020u 0 6.021u 0 6.022u 0 6.023u 0 6.024u 0 6.025u 0 6.026u 0 6.027u 0 6.028u 0 6.029u 0
++ 6.030u 0 6.031u 0 6.032u 0 6.033u 0 6.034u 0 6.035u 0 6.036u 0 6.037u 0 6.038u 0 6.039u 0
++ 6.040u 0 6.041u 0 6.042u 0 6.043u 0 6.044u 0 6.045u 0 6.046u 0 6.047u 0 6.048u 0 6.049u 0
++ 6.050u 0 6.051u 0 6.052u 0 6.053u 0 6.054u 0 6.055u 0 6.056u 0 6.057u 0 6.058u 0 6.059u 0
++ 6.060u 0 6.061u 0 6.062u 0 6.063u 0 6.064u 0 6.065u 0 6.066u 0 6.067u 0 6.068u 0 6.069u 0
++ 6.070u 0 6.071u 0 6.072u 0 6.073u 0 6.074u 0 6.075u 0 6.076u 0 6.077u 0 6.078u 0 6.079u 0
++ 6.080u 0 6.081u 0 6.082u 0 6.083u 0 6.084u 0 6.085u 0 6.086u 0 6.087u 0 6.088u 0 6.089u 0
++ 6.090u 0 6.091u 0 6.092u 0 6.093u 0 6.094u 0 6.095u 0 6.096u 0 6.097u 0 6.098u 0 6.099u 0
++ 6.100u 0
 + 11.000u 0 11.001u 0 11.002u 0 11.003u 0 11.004u 0 11.005u 0 11.006u 0 11.007u 0 11.008u 0 11.009u 0
 + 11.010u 0 11.011u 0 11.012u 0 11.013u 0 11.014u 0 11.015u 0 11.016u 0 11.017u 0 11.018u 0 11.019u 0
 + 11.020u 0 11.021u 0 11.022u 0 11.023u 0 11.024u 0 11.025u 0 11.026u 0 11.027u 0 11.028u 0 11.029u 0
@@ -104,10 +116,11 @@ rsteps steps 0 1meg
 + v(xdut.xphase.set2b)=0 v(xdut.xphase.slow2)=0 v(xdut.xphase.del2b)=0 v(xdut.xphase.clkb)={vdd}
 
 * Limit the long steps
-* At reltol 1e-3 and the default trtol of 7, the run stopped at a clock edge 0.66 us after enable.
-.options method=gear reltol=1e-3 trtol=3
+* At reltol 1e-3 and the default trtol of 7, the run stopped at a clock edge 0.66 us after enable,
+* and at trtol 3 where the clocked hold turns the biases off, 6.04 us in.
+.options method=gear reltol=1e-3 trtol=1
 .control
-save vdd#branch ready vcm xdut.hold
+save vdd#branch vdd ready vcm en clk xdut.hold xdut.bias_en xdut.en_fast
 tran 20n 20u
 
 * Average over whole clock periods
@@ -127,5 +140,27 @@ echo "powerdown_stopped_ua = $&stopped_ua"
 * Check that the circuit woke
 meas tran vcm_v avg v(vcm) from=4u to=6u
 meas tran tready when v(ready)=0.6 rise=1
+
+* Time for ready to fall with the clock stopped
+* It is taken from en at the pin falling through half supply. A ready that is not high as en
+* falls, or still high at the end, prints 1 ms, so the row fails.
+let ready_low_ns = 1e6
+let ready_ratio = v(ready)/v(vdd)
+let en_ratio = v(en)/v(vdd)
+meas tran ten_low when en_ratio=0.5 fall=2
+meas tran ready_start find ready_ratio at=$&ten_low
+meas tran ready_end find ready_ratio at=20u
+if ready_start > 0.5
+  if ready_end < 0.5
+    meas tran tready_low when ready_ratio=0.5 fall=1 from=$&ten_low
+    let ready_low_ns = (tready_low - ten_low)*1e9
+  end
+end
+echo "ready_low_ns = $&ready_low_ns"
+
+* Write the logic for both power-downs
+set wr_singlescale
+set wr_vecnames
+wrdata idd_logic.txt v(en) v(clk) v(ready) v(xdut.hold) v(xdut.bias_en) v(xdut.en_fast)
 .endc
 .end

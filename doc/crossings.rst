@@ -417,3 +417,87 @@ unchanged.
      - met
 
 Written by ``python3 tools/crossings.py gm cmfb integrator vcm_buffer startup bias_startup replica --table build/crossings/table.rst``.
+
+The ac bench and the starts of the other benches
+------------------------------------------------
+
+The ac bench runs at the crossings with its lock run until it has settled (doc/lock.rst), from
+the start fitted at the five corners, which lies 44 to 104 mV of charge off at a crossing. It
+settles at all eight within 5 to 7 chop periods, with residuals of 0.004 to 0.065 %. At
+ss_bcs_cold it used to stop in its first operating point. It now starts there, and gives f3db
+0.906 MHz, which misses the 0.95 MHz limit and stands in signoff/pending. vcm settles at 0.549 V
+there, against 0.610 V at ss_cold. Ripple and stopband are met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Steps
+     - Residual (%)
+     - f3db (MHz), 0.95 to 1.05
+     - Ripple (dB), at most 1
+     - Stopband (dB), at least 26
+   * - ss_cold_hv (ss, 1.32 V, -40 C, wcs)
+     - 7
+     - 0.056
+     - 0.9839
+     - 0.4948
+     - 40.09
+   * - ss_hot_hv (ss, 1.32 V, 105 C, wcs)
+     - 7
+     - 0.051
+     - 1.035
+     - 0.7087
+     - 39.86
+   * - ff_hot_lv (ff, 1.08 V, 105 C, bcs)
+     - 6
+     - 0.024
+     - 0.9866
+     - 0.5821
+     - 40.43
+   * - ff_cold_lv (ff, 1.08 V, -40 C, bcs)
+     - 5
+     - 0.065
+     - 0.9704
+     - 0.5853
+     - 40.37
+   * - ss_bcs_cold (ss, 1.08 V, -40 C, bcs)
+     - 6
+     - 0.013
+     - 0.9058, missed
+     - 0.5254
+     - 40.36
+   * - ss_bcs_hot (ss, 1.08 V, 105 C, bcs)
+     - 6
+     - 0.028
+     - 0.9894
+     - 0.6297
+     - 40.2
+   * - ff_wcs_cold (ff, 1.32 V, -40 C, wcs)
+     - 7
+     - 0.006
+     - 1.001
+     - 0.492
+     - 40.09
+   * - ff_wcs_hot (ff, 1.32 V, 105 C, wcs)
+     - 7
+     - 0.004
+     - 1.039
+     - 0.6702
+     - 39.97
+
+The table was made from the logs of ``python3 tools/crossings.py ac --only CROSSING --deck
+build/signoff/lock_ac/spec/ac/tt``, run for the eight crossings in three calls, with the deck
+that ``signoff sim signoff/zamtune.toml ac --corner tt --samples 0`` wrote (extracted gm cell).
+``make crossings`` runs the same with the block benches in one call.
+
+``python3 tools/crossings.py BENCH --start`` runs only a bench's set-up and its first 50 ns at
+each crossing, which is enough to see its first operating point. noise starts at all eight
+crossings. main and hd3 start at all eight since they run with a 100 GOhm shunt and hold the
+step short round the release (``python3 tools/crossings.py main hd3 --start``, decks at tt
+written by signoff sim). acquire, wake (wake_count 63) and hold start at all eight from the
+decks that signoff sim writes for them at tt (at 105 C for wake and hold), each run with
+``--start --deck``. idd stops in its first operating point at ss_cold_hv and ss_bcs_cold
+("Transient op failed, timestep too small") and starts at the other six; it stands in
+signoff/pending. idd measures the power-down current, so it cannot take the shunt that main and
+hd3 carry.

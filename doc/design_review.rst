@@ -8,7 +8,7 @@ S1 to S4. V1 to V12 come from runs and a reading of the netlists of the first wh
 The changes that they brought to the hold and the tuning loop were written up as a changed
 plan and reviewed by one reviewer who had only the specification and that plan, which added
 V13 to V18. The string centred on the ladder's common mode, its 20 pF ends and the raised Csc
-were reviewed the same way, which added V23 to V25. V26 and V27 record changes of the hold switch and the string that came from runs. The table keeps each finding with its failing case, its severity, the fix and the
+were reviewed the same way, which added V23 to V25. V26 and V27 record changes of the hold switch and the string that came from runs, W1 to W5 come from later runs of the benches, and W6 from a reading of the sequencer's RTL. The table keeps each finding with its failing case, its severity, the fix and the
 test or run that covers it. Status says whether that test exists in this tree (built) or is
 still to come, and where it stands in signoff/pending.
 
@@ -119,7 +119,7 @@ still to come, and where it stands in signoff/pending.
    * - V1
      - No operating point at the cold corners. The ac deck locked at ss_cold and then failed in the operating point after its reset, and the whole-circuit decks stopped in their first operating point at ss_cold (ff_cold for noise).
      - breaks every row at ss_cold
-     - Three causes were found. bias_gen is self-biased through vcm (the cascode of its PMOS reference has its gate on vcm), so at -40 C Newton finds neither of its two states unless vcm is given. The phase generator's cross-coupled gates need their clock-low state as a nodeset. In power-down the ladder's nodes are held only by femtoamperes of junction leakage. The ac, noise and acquire decks give vcm its starting value, every deck with phase_gen gives the clock-low state, and main and hd3 run with rshunt = 1 TOhm. No device was added on the hold's leakage path, and hold and wake, which measure it, run at 105 C without rshunt.
+     - Three causes were found. bias_gen is self-biased through vcm (the cascode of its PMOS reference has its gate on vcm), so at -40 C Newton finds neither of its two states unless vcm is given. The phase generator's cross-coupled gates need their clock-low state as a nodeset. In power-down the ladder's nodes are held only by femtoamperes of junction leakage. The ac, noise and acquire decks give vcm its starting value, every deck with phase_gen gives the clock-low state, and main and hd3 run with rshunt = 100 GOhm (1 TOhm until main at ss_cold stopped from 7 of 14 nearby starts; Design failures, "main at ss_cold stopped again after the lock start was fitted again"). No device was added on the hold's leakage path, and hold and wake, which measure it, run at 105 C without rshunt.
      - every row at every corner in CI
    * - V2
      - The wake-up missed its corner although the charge on Cint was kept. In power-down x, vc_int and the filtered vc sank with vcm, vc then recharged through the 320 kOhm filter after enable, and the loop answered the lagging vc, about 4% of corner 10 us after enable.
@@ -160,7 +160,7 @@ still to come, and where it stands in signoff/pending.
      - The co-simulated sequencer was never reset at power-on, so hold read low from enable and ready never rose in the first lock.
      - breaks the function
      - Every register clears on a rising clock edge with en low or the synchroniser not full, and the outputs decode an unknown state to the power-down state. en_slow (V13) forces the hold and the biases off from power-on whatever the registers hold.
-     - main_ready and main_chop at every corner. The Icarus reset test comes with the sequencer's own benches
+     - main_ready and main_chop at every corner. The decode was later replaced (W4), and the Icarus reset test (logic_reset) is built
    * - V10
      - The SC resistor's packets passed through the hold switch, whose on-resistance left the top plate 2 to 12 mV from x at the end of each transfer (+0.5 to +3% on Gm).
      - breaks f3db at ss_cold
@@ -195,12 +195,12 @@ still to come, and where it stands in signoff/pending.
      - Power-on with en high never clears the synchroniser, so ready can rise with vc untuned.
      - breaks the function
      - en must be low at power-on, a condition of use for the datasheet.
-     - the Icarus reset test, still to come
+     - condition of use. The Icarus reset test (logic_reset, built) starts with en low as the condition requires, and power-on with en high is not tested
    * - V17
      - A power-down soon after a release leaves part of each droop uncorrected, and over many short enables the held error builds up (5 mV a cycle with 0.5 us enabled gives 25 mV).
      - costs wake margin with short enables
      - A minimum enable time after ready is a condition of use for the datasheet.
-     - the model's duty-cycle sequence, still to come
+     - the model's duty-cycle sequence (make model-duty); built. With 20 us enables at wake_count 63 the held error builds up to 9.4 mV (3.2% of corner) at ff_hot and 105 C, so the minimum enable time is still to be set and stands in signoff/pending
    * - V18
      - Each reset phase returns the SC packet through vcm, which the 8 uA buffer takes about 80 ns to absorb.
      - costs f3db margin
@@ -251,3 +251,33 @@ still to come, and where it stands in signoff/pending.
      - breaks wake_corner_count8
      - vsn is decoupled to vcm as vsp is, so both ends ride on vcm through power-down and enable. The ph2 packets return through the vcm buffer, which moved f3db at tt by -0.28 % in the ac deck.
      - wake_corner_count8 at tt, ss_hot and ff_hot (1.08, 1.22 and 1.13 %, wake deck, extracted gm cell) and f3db at every corner; wake_step_count8 is still missed (5.6 to 6.2 mV)
+   * - W1
+     - The ac, noise, hd3 and main benches read their figures after fixed locks of 8, 6, 18 and 26 us from a fitted start, while the loop settles with a time constant of about 4 us and overshoots once. The figure followed the start: the settled f3db is 0.9858 MHz at ss_cold and 0.9905 MHz at ff_hot against 0.9766 and 0.9837 MHz after the 8 us lock of the CI job of de08b28, and the fit itself left tt 5.6 mV of charge (2.8 % of corner) off.
+     - breaks f3db and f3db_mismatch while the rows pass
+     - The ac and noise benches lock in steps of one chop period until the drift of vc_int - x over a step is below 0.07 % of corner after a step under 0.3 %. Every tuned bench prints that drift as a corner error, main and hd3 over their last two chop periods.
+     - project rows ac_lock_residual, ac_lock_residual_mismatch, noise_lock_residual, main_lock_residual and hd3_lock_residual (0.1 %), and make lock-check (doc/lock.rst); in the CI job of cf9d5e1 ac and noise meet at the five corners (0.012 to 0.056 %) and ac at the ten samples (0.009 to 0.068 %), while main (0.311 %) and hd3 (0.318 %) miss at ss_hot and meet at the other four, both listed in signoff/pending with three recorded attempts (doc/failures.rst)
+   * - W2
+     - At ss, 1.08 V, -40 C with best-case passives the ac bench stopped in its first operating point, and no whole-circuit bench had been run at a crossing.
+     - breaks every row at a crossing
+     - Partly done. The ac and noise benches no longer give vc beside vc_int, and then start at every crossing. make crossings runs the ac bench, and crossings.py --start runs the first 50 ns of any bench at the eight crossings. main and hd3 start at all eight with a 100 GOhm shunt and breakpoints round the release, and acquire, wake and hold start there too. idd still stops at ss_cold_hv and ss_bcs_cold, and cannot take the shunt, since it measures the power-down current.
+     - the ac bench at the crossings (doc/crossings.rst) and the starts of the other benches; the ac bench starts and settles at all eight crossings and meets f3db, ripple and stopband at seven, but gives f3db 0.906 MHz at ss_bcs_cold, and idd stops at two cold crossings, both listed in signoff/pending
+   * - W3
+     - Ten mismatch samples of the ac deck at tt with a settled 40 us lock gave 0.949 to 1.025 MHz (2.2% sigma), because the replica and the spare cell that centres the string stand alone against the mean of eight ladder units. The replica's own Gm varied 1.63% (triode stack 1.34%) and the spare cell's common-mode offset 2.4 mV, about 1.1% of Gm.
+     - breaks f3db_mismatch
+     - Every gm cell has a triode stack of four times the gate area, which took the cell's Gm sigma from 1.64 to 0.89% in a DC deck of schematic cells. The spare cell's common-mode offset and the integrator's input offset, which reaches x through the SC resistor at 0.47% of Gm per mV, are not changed, and are left for the 100-sample run.
+     - f3db_mismatch, met in the CI job of cf9d5e1: ten samples locked until settled give 0.9586 to 1.023 MHz, within +-4 %; f3db at every corner 0.974 to 1.035 MHz; built
+   * - W4
+     - Every register but the synchroniser cleared only on a rising clock edge with en low. With the clock stopped 50 ns after en fell, ready stayed high through the power-down (idd deck at tt), and at power-on with en low the gated clock never ran, so released, count, ready_state and chop_state kept whatever they woke with. The decode (if released, hold low, else hold high) turned an unknown released into the power-down state in Icarus, so no reset test could fail.
+     - breaks the function
+     - Every register clears while en_fast (en or en_slow) is low. en_fast rises with en, and falls at least 0.35 us after en at every corner, later than the next rising clock edge (at most 250 ns), so with the clock running the hold is still taken on that edge. The outputs are continuous assigns, so an unknown state shows as X, and ready is gated by en so that it falls at once. The kit cells are sg13g2_dfrbpq_1 with RESET_B on en_fast. The co-simulation holds the clear input high for its first 1 ns, because Icarus sets its inputs before its processes start and a clear that starts low brings no edge.
+     - logic bench in Icarus (logic_reset 0 and logic_bench 0, signoff sim of the logic bench), project row idd_ready_low (0.55 ns at tt, with hold and bias_en at 0.55 us from en_slow), main_ready and main_chop (3.263 us and 5 toggles at tt); idd and main from signoff sim at tt with the extracted gm cell; built
+   * - W5
+     - At the hold release the integrator output stepped by 5.4 mV (wake deck at tt, 105 C, wake_count 63, extracted gm cell, with the summing-node currents and the switch nodes written). The cycle mean of vcm rose 2.7 mV, with x and vc_int following it, and the charge on Cint (vc_int - x) rose 2.6 mV above its held value in the first clock cycle. The hold is taken 27.9 ns and released 26.9 ns after the end of a ph2 packet, so the phase of the release does not explain it. b was tied to vcm through the whole powered hold, and its operating point lies about 40 mV under vcm, because the replica's common-mode loop must supply the current that the second output cannot sink into b. At the release b moved those 40 mV within about 1 us, and the common-mode current that moved it (about 50 fC) went into x as well.
+     - breaks wake_step at wake_count 63 and adds to wake_step_count8
+     - b is tied to vcm only for about 4 us after the biases start (an RC from act, longer than the shortest hold at every corner), and then settles at its operating point while a longer hold lasts. A tie of 0.55 or 1.1 us let b go before the biases had settled, b wandered 100 mV, and wake_count 8 got worse (doc/failures.rst). The vcm buffer's doubled tail also lowers the step of vcm. The string, which has not settled at a release 2.3 us after enable, still sets the step at wake_count 8.
+     - wake_step and wake_step_count8 at tt, ss_hot and ff_hot. At tt, 105 C: 1.87 mV at wake_count 63 and 4.57 mV at wake_count 8, with wake_corner 0.41 % and wake_corner_count8 1.31 % (copies of the wake deck with the summing-node currents written); built. In the CI job of cf9d5e1 wake_step is met (1.73 to 3.07 mV) and wake_step_count8 misses at ss_hot (5.75 mV, 4.01 and 4.54 mV at ff_hot and tt), listed in signoff/pending with what is known of its cause
+   * - W6
+     - A reading of rtl/wake_sequencer.sv during the flow work: en reaches the counter's enable directly (en and the synchroniser's last stage), besides the synchroniser. If en falls within a flip-flop's setup and hold window of a rising clock edge, released can go metastable, and hold, which is the inverse of released, drives the hold switches through the 28 ns delay. It settles within the cycle and the next edge clears it again, but the hold may glitch once.
+     - minor, not run
+     - Not changed. Taking the counter's enable from the synchroniser alone delays the hold by two cycles, past the earliest en_fast clear (0.35 us), so en_slow would have to wait longer, which raised the power-down current in an earlier trial (wake_chop_phase).
+     - none yet; listed in signoff/pending as sequencer_en_metastable

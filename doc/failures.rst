@@ -153,6 +153,37 @@ Time step too small when the biases start already on
    ibias and bias_en were on from the operating point. Starting from power-down, with ibias
    and bias_en ramped on at 0.1 us, as the chip starts, it runs through.
 
+ready left high with the clock stopped
+   A copy of the idd run at tt with ready written showed ready still high from 16.8 to 20 us, after
+   en fell with the clock stopped 50 ns later and en_slow forced the hold and the biases off. The
+   sequencer cleared its registers only on a clock edge with en low. Every register now clears
+   while en_fast is low, and ready is gated by en, so it falls with en whether the clock runs or
+   not (idd bench, figure ready_low_ns).
+
+Sequencer registers unknown in the co-simulation at power-on
+   With the clear taken from en_fast, a short co-simulation from power-on with en low and no
+   clock, with a copy of the RTL that printed its registers, kept every register unknown until
+   en_fast fell. ivlng puts 0 on every Icarus input before the Icarus processes start, so a clear
+   input that starts low brings no falling edge. The co-simulation wrapper now holds the clear
+   input high for the first 1 ns, and the registers clear 1 ns after power-on. A kit-cell flip-flop
+   is held by the level and needs no such pulse.
+
+Density rules on the routed sequencer
+   The platform's KLayout deck (make drc in the stock flow) gave 15 items on the routed
+   sequencer, all of them density and coverage rules (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to
+   M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d) on a block about 100 um across. With
+   the flow's own metal fill (USE_FILL = 1) the two TopMetal rules passed and 13 items remained.
+   These rules are judged on the chip after its fill, so flow/run_flow.py prints them apart and
+   counts every other item of the deck as a violation.
+
+Gate-level bench with the kit's Verilog models
+   The routed netlist (6_final.v) with the kit's cell models in Icarus left every output unknown.
+   Icarus does not accept the models' ifnone edge paths, and with those lines left out it does
+   not connect the delayed clear of the $recrem checks, so every flip-flop stays unknown.
+   `make flow-netlist` reads the netlist in Yosys with the cells' Liberty functions instead, and
+   after `make flow` it passes the reset test (x_outputs = 0) and the self-checking bench
+   (91 checks, failures = 0) in Icarus.
+
 Tuning loop and hold
 --------------------
 
@@ -227,8 +258,23 @@ vcm start-up slowed by the wider gm cell
    took 1.71 to 2.46 us from vcm = 0 (CI job of de08b28), against at most 1.97 us before, and
    missed its 2 us at four corners. The nine cells' cascode gates load vcm twice as much, and the
    vcm buffer charges them more slowly. A copy of the bench at ss_cold with vsn decoupled to vss
-   again gave 2.53 us, so the string change made at the same time is not the cause. No fix is in
-   the tree yet.
+   again gave 2.53 us, so the string change made at the same time is not the cause.
+
+   Three changes of the vcm buffer were run with `signoff sim signoff/zamtune.toml bias_startup`
+   (extracted gm cell):
+
+   - The buffer's tail doubled to 4 uA, with 1.75 uA sources beside the load diodes so that the
+     output devices keep their 8 uA at rest. At start-up the output device can then carry nine
+     times its rest current. This gave 1.86, 1.90, 2.20, 1.73 and 1.35 us at tt, ss_hot, ss_cold,
+     ff_cold and ff_hot, with the buffer's phase margin at 67.5 to 74.9 degrees. It is in the tree.
+   - The output device and the sink at 12 uA each as well gave 2.08 us at ss_cold, for 8 uA more
+     supply current. It is not in the tree.
+   - The vcm decoupling raised from 5 to 10 pF on top of that gave 2.11 us at ss_cold.
+
+   At ss_cold vcm reaches 0.60 V 1.2 us after enable, and is then pushed 30 mV above its final
+   value over the next 0.8 us while the gm cells' PMOS load reference vbp falls (about 17 pF of
+   load gates from a 5 uA sink) and the cells' cascode gates, which sit on vcm, take its charge.
+   A faster vbp, or a cascode gate bias apart from vcm, is what is left to try.
 
 gm_rout of the widened cell under its row at one crossing
    After the input pair and cascodes were widened, the gm bench gave Gm·Rout = 146.3 at the
@@ -236,11 +282,60 @@ gm_rout of the widened cell under its row at one crossing
    against 156 there before (make crossings, extracted gm cell). The five locked corners give
    176.6 at least. The cause is not analysed and no fix is in the tree yet.
 
-ready left high with the clock stopped
-   A copy of the idd run at tt with ready written showed ready still high from 16.8 to 20 us, after
-   en fell with the clock stopped 50 ns later and en_slow forced the hold and the biases off. The
-   sequencer clears ready only on a clock edge with en low. Clearing it from en (or en_slow)
-   without a clock would mend it; the sequencer is not changed yet.
+Step at the hold release
+   The wake deck gave a step of vc_int at the release of 5.1 to 5.6 mV at wake_count 63 (CI job of
+   de08b28). Copies of the wake and hold decks with the summing-node currents and the hold
+   switches' nodes written (tt, 105 C) split it into a rise of vcm's cycle mean of 2.7 mV and a
+   rise of the charge on Cint of 2.6 mV in the first clock cycle. b, tied to vcm through the whole
+   powered hold, moved about 40 mV to its operating point after the release, and the replica's
+   common-mode current that moved it reached x too. Three lengths of b's tie after enable were
+   run in the wake deck at tt and 105 C:
+
+   - 0.55 us: b was let go while vcm and the gm cell biases still rose, fell to 0.33 V and was
+     0.18 V from its operating point at a release 2.3 us after enable. wake_count 8 gave a step
+     of 20.6 mV and 7.8 % of corner error.
+   - 1.1 us: 6.5 mV and 3.2 % at wake_count 8. wake_count 63 gave 1.71 mV.
+   - About 4 us, longer than the shortest hold at every corner: 4.57 mV and 1.31 % at
+     wake_count 8, 1.87 mV and 0.41 % at wake_count 63. This is in the tree.
+
+Figures read from an unsettled lock
+   The ac, noise, hd3 and main benches read their figures after fixed locks from a start fitted
+   to acquire runs. The loop settles with a time constant of about 4 us and overshoots once, and
+   the plane of the fit left tt 5.6 mV of charge off. After an 8 us lock f3db came out 0.9766 MHz
+   at ss_cold and 0.9837 MHz at ff_hot (CI job of de08b28), against 0.9858 and 0.9905 MHz once
+   the ac bench locks until its drift has settled (extracted gm cell). At tt the 8 us lock read
+   0.99307 MHz, close to the 0.99295 MHz of a 40 us lock only because it ended near the trough of
+   the overshoot, where vc passes its final value. The ac and noise benches now lock until the
+   drift over a chop period is below 0.07 % of corner, and every tuned bench prints that drift
+   as a row.
+
+Restarted lock searches settling off the lock
+   A search of the start charge that restarted the ac bench's transient from each new start, with
+   the string, vcm and the filter carried over, ended with a drift of 0.009 % at tt but vc 0.95 mV
+   under the 40 us lock (f3db 0.98798 against 0.99295 MHz). Each restart gives only the nodes
+   in its initial condition, and whatever else holds state settles again in the first chop
+   period and is taken for the loop's drift. Charge moved into x and the filter within one
+   transient did no better, because 4.5 us steps mixed the phases of the chop triangle and the
+   drift after a correction kept the momentum of vc. The lock is now one transient that runs
+   until it has settled.
+
+Lock without the ladder moving the charge
+   With the ladder left out of the ac bench's lock, whose vc comes from a source anyway, a step
+   took a third of the time, but the loop settled with vc 1.66 mV lower at tt (0.826592 against
+   0.828253 V, about 0.85 % of corner). The ladder's cells load vcm and the bias lines, and the
+   SC resistor's packets return through vcm. The ladder stays in the lock.
+
+Operating point lost at a crossing
+   At ss, 1.08 V, -40 C with best-case passives the ac bench, main and hd3 stopped in their first
+   operating point ("Transient op failed, timestep too small", trouble at ibias), while bias_gen
+   alone starts there. In the ac bench the failure came whenever vc and vc_int were both given at
+   one voltage, and went away with either left out or with them 1 mV apart, so the ac and noise
+   benches now leave vc to follow vc_int through the filter. In main, which starts in
+   power-down, the outcome follows the start values rather than any one node: with vc given
+   through the middle of the ripple filter main started at all eight crossings but lost its
+   operating point at ss_cold once the start charge moved by 2.3 mV, and with the start charge
+   set by gated sources after the operating point it failed as well. main and hd3 keep their
+   initial condition, which starts at the five corners, and the crossing stands in signoff/pending.
 
 Whole circuit
 -------------
@@ -257,6 +352,27 @@ No operating point at ss_cold
    rshunt = 1 TOhm. The ac, noise and acquire decks now give vcm, and main and hd3 run with
    rshunt. A supply ramp from 0 V failed at the enable edge instead, and raising itl1,
    gminsteps and srcsteps did not help.
+
+main at ss_cold stopped again after the lock start was fitted again
+   Once the acquire runs were fitted again after b's tie and the vcm buffer's tail changed, main
+   at ss_cold stopped in its first operating point ("Transient op failed, timestep too small",
+   every node nan) with rshunt = 1 TOhm. Start-only copies of the deck (set-up and 50 ns) with
+   the charge on Cint moved by up to 5 mV from two fits stopped from 7 of 14 starts, and with
+   rshunt = 100 GOhm all 12 that were tried started. The full run at ss_cold with 100 GOhm then
+   stopped at 3.298 us, "timestep too small" at node ibias, at the release. Breakpoints every
+   1 ns from 3.2 to 3.4 us, round the clock edge at 3.26 us that releases the hold, carried a
+   copy through (vc_final 0.8033 V, lock_residual_pct 0.009). main and hd3 carry both, and
+   start at all eight crossings (python3 tools/crossings.py main hd3 --start) and run at the
+   five corners. 100 GOhm draws at most 9 pA from a node at 0.9 V; the hold and wake decks keep
+   no shunt.
+
+idd with no operating point at two cold crossings
+   Start-only runs of the idd deck (python3 tools/crossings.py idd --start, with the deck that
+   signoff sim writes at tt) stopped in their first operating point at ss_cold_hv and ss_bcs_cold
+   ("Transient op failed, timestep too small", every node nan after gmin and source stepping
+   failed) and started at the other six crossings. idd runs only at tt in CI. The shunt that
+   starts main and hd3 would add its current to the power-down figure that idd measures, so it is
+   not used there; no fix is built, and the crossing stands in signoff/pending.
 
 Ladder corner pulled by the common-mode offset
    The first ac run at tt gave 0.91 MHz. The ladder's nodes sat 21 mV above vcm, because the
@@ -287,6 +403,9 @@ ready not seen in the co-simulated run
    synchroniser not full, and the outputs decode an unknown state to the power-down state.
    main at tt now sees hold fall 2.29 us and ready rise 3.26 us after enable, and chop toggle
    every 2 us.
+   That decode hid unknown registers from every test, and the sequencer now clears its
+   registers from en_fast instead (see "Sequencer registers unknown in the co-simulation at
+   power-on" above).
 
 Wake-up kicked by the replica's free node
    At wake_count 8 the wake deck gave a corner error of 3.5% and a 8.8 mV step of vc_int at
@@ -432,6 +551,110 @@ Corner spread under mismatch
    cells in parallel, or a stack of larger area, would address the larger term, and both cost
    supply current or run time.
 
+Corner spread under mismatch with the larger triode stack
+   To cut the replica's own Gm spread, every gm cell now has a triode stack of twenty-four
+   1.6/0.18 um devices instead of twelve 0.8/0.18 um devices, four times the gate area at the
+   same w/l and channel length. The options were weighed in a DC deck of schematic gm cells at
+   tt (72 cells of each kind over three mismatch samples, vcm at 0.634 V, vc swept, ideal
+   references, Gm read where the cells' mean is 12.5 uS, output common mode read on cells
+   connected as terminations).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Triode stack
+        - Gm, sigma
+        - vc at 12.5 uS
+        - Output common mode, sigma
+      * - twelve 0.8/0.18 um
+        - 1.64%
+        - 0.834 V
+        - 2.84 mV
+      * - twenty-four 1.6/0.18 um
+        - 0.89%
+        - 0.823 V
+        - 2.54 mV
+      * - twelve 1.6/0.36 um
+        - 1.02%
+        - under 0.74 V
+        - not run
+
+   The longer devices have a lower threshold, so they would raise Gm at vc = vcm and were not
+   used. With mismatch on one group of devices at a time, the output common mode of the
+   twelve-device cell splits into the CMFB sense pairs (1.77 mV), the CMFB diode and dummy
+   (1.27 mV), the tails with the CMFB tails (1.25 mV) and the injectors (0.61 mV). At 0.47% of Gm
+   per mV of input common mode, the replica's side was expected to go from about 2.1% to 1.5%
+   (one sigma), with the spare cell's common-mode offset as the larger term left.
+
+   The other options were not built. A second replica cell draws another 30 uA, and idd_active
+   was 370.5 uA of 400 uA at tt. It would also double the current into x, so Csc and the packets
+   drawn from the string ends would double. Resistive taps on the ladder's nodes cannot carry the
+   0.14 to 0.2 uA that the string's source and sink leave in its centre, so a centre taken from
+   the ladder needs a buffer of its own with an offset well under 1 mV. Larger sense pairs load
+   every ladder node with their gates.
+
+   The gm bench at the five corners (extracted cell) gives the figures below, and cmfb_stability
+   (61.6 to 76.1 deg), startup (0.76 to 1.10 us) and replica_offset (0.15 to 1.28 nA) stay met.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - twelve devices
+        - twenty-four devices
+      * - Gm at vc = vcm
+        - 5.26 to 6.74 uS
+        - 5.35 to 6.77 uS
+      * - Gm at vc = vdd - 0.1 V
+        - 16.8 to 41.1 uS
+        - 17.7 to 42.3 uS
+      * - tuned vc (Gm = 12.5 uS)
+        - 0.785 to 0.882 V
+        - 0.778 to 0.866 V
+      * - Gm times Rout
+        - 176.6 to 421.6
+        - 176.6 to 421.6
+      * - HD3 of one cell, 100 mV peak
+        - -55.2 to -73.2 dBc
+        - -55.7 to -85.0 dBc
+
+   In a single-cell AC run at tt (schematic) the phase of Gm at 1 MHz lags 180 degrees by 0.44
+   degrees against 0.58 with the twelve-device stack, so the phase lead was kept. The ladder's
+   stacks load vc with 79.5 fF per unit at the tuned vc (extracted cell), which the acquire and
+   hold benches now carry.
+
+   A copy of the ac deck that locks for 40 us and reads the lock over its last 6 us then gave
+   0.990 MHz at tt without mismatch, and ten mismatch samples at tt gave 0.965 to 1.050 MHz (mean
+   1.002 MHz, 2.4% sigma), with sample 9 at 1.0504 MHz, outside the row. Every lock had settled
+   by 20 us, apart from a chop ripple of up to 3 mV peak to peak on vc. The samples are not the
+   earlier ones, because the draws follow the devices in netlist order, and ten samples do not
+   resolve a change of sigma from 2.2 to 1.6%. Sample 9 locked vc 199 mV above vcm against 177 to
+   184 mV for the others.
+
+   The runs show one more term on the replica's side. Each packet takes Csc (x - vcm) from x on
+   top of Csc 4 dV, so the integrator's input offset shifts Gm by 0.47% per mV, and the chopper
+   does not remove it. Over the ten samples the mean of x - vcm over the last 8 us ran from -2.3
+   to +3.4 mV, f3db followed it at 0.53% per mV (correlation 0.49), and sample 9 had the highest.
+   An integrator with its offset chopped or sampled out would remove it. The spare cell's common-mode
+   offset and this offset now set the spread, and the row is still open.
+
+   Csc was left at 1.606 pF. The samples' mean of 1.002 MHz lies within the 0.8% standard error of
+   a ten-sample mean from 1 MHz, and the same copy of the deck without mismatch gave 0.990 (tt),
+   1.038 (ss_hot), 0.982 (ss_cold), 0.974 (ff_cold) and 0.988 MHz (ff_hot), with 0.50 to 0.69 dB
+   of ripple and 39.9 to 40.4 dB of stopband, so a lower Csc would take margin from ff_cold.
+
+Acquire deck with no operating point at ss_cold
+   With the twenty-four-device stacks the acquire deck stopped at ss_cold with "Transient op
+   failed, timestep too small", with the ladder's load on vc at 0.32 pF as well as at 0.64 pF. The
+   deck starts in power-down, where the inner nodes of the replica's and the spare cell's stacks
+   are held only by junction leakage, twice as many as before. With rshunt = 1 TOhm, as main and
+   hd3 run, the operating point was found and the lock ran through. The lock start in
+   benches/lock_start.inc was then fitted again from acquire runs of the larger stack, at ss_cold
+   with rshunt and at the other four corners from the deck before that change, and it lies within
+   5.4 mV of every run's locked vc. The hold presets were fitted again in three passes of the hold
+   deck, the last two within 0.34 mV of each other's held charge, and the second gave 0.28 (tt),
+   0.54 (ss_hot) and 3.17 mV (ff_hot) of droop at 105 C (extracted gm cell).
+
 No operating point with the string centre floating
    With the string centred on the spare cell, the acquire deck at ss_cold stopped again with
    "Transient op failed, timestep too small". It starts in power-down, where the spare cell is off
@@ -532,6 +755,32 @@ vc dip after the release
    recharges after power-down (design review V23), may be the cause, but it was not isolated. main_corner is read from 16 to 26 us, where vc is within 5 mV of the lock, and
    gives -3.50 dB at tt and -3.94 dB at ss_cold.
 
+Lock still drifting at ss_hot at the end of main and hd3
+   main and hd3 read their figures over the last 10 us of 26 us, and their lock residual is
+   0.313 and 0.316 % at ss_hot against 0.1 %, while main gives 0.024, 0.006, 0.015 and 0.058 % at
+   tt, ss_cold, ff_cold and ff_hot (fitted start, extracted gm cell). At ss_hot vc_int - x is
+   275.1 mV at the release (3.3 us), ramps down to 268.9 mV by 7 us, stays near 269.5 mV to
+   15 us and climbs to 274.4 mV at 26 us. A copy of main at ss_hot with vsp, vsn and vcm written
+   showed the string's span at 164 mV in the microsecond after 3 us against 190.2 mV settled
+   (within 0.5 mV by 8 us), and the ends' common mode, (vsp + vsn)/2 - vcm, at -42.7 mV at 3 us,
+   -15.5 mV at 10 us and -8.4 mV at 25 us. A copy with b and xs written showed b going from
+   -12 to -48 mV from vcm within 0.3 us of the release, while vc_int - x rose 1.2 mV and only
+   then ramped down. Three attempts, none kept:
+
+   - The lock start fitted to the settled locks of the five corners: 0.311 % at ss_hot again.
+   - The reference string at a quarter of its resistance (eight 2u/78u units) with twice its
+     current (source and sink at m = 4), so that its span and common mode settle about four
+     times faster: main gave 0.028 % at ss_hot and 0.068 % at tt, but 0.175 % at ss_cold, where
+     vc_int - x still dipped by 6 mV, overshot its lock by 1.4 mV at 15 us and was still falling
+     at 26 us. At ss_hot it still dipped by 9 mV. The ac bench gave 0.988, 1.0375, 0.9865 and
+     0.984 MHz at tt, ss_hot, ss_cold and ff_hot.
+   - b's capacitor at a quarter (0.52 pF), so that b's move at the release puts a quarter of
+     the charge on Cint: 0.308 % at ss_hot, and the ramp after the release stayed (vc_int - x
+     267.5 mV at 6 us).
+
+   The ramp after the release comes neither from b's charge nor from the string's settling
+   alone, and its cause is not isolated. Both rows stay in signoff/pending.
+
 Time step too small at the enable edge, again
    The whole-circuit decks stop now and then with "timestep too small" about 30 ns after the
    enable edge, when bias_en rises, with no node named, or with no operating point at
@@ -591,6 +840,18 @@ Step of vc_int at the release
    few microseconds, since the SC resistor's ph2 charge now returns through the vcm buffer. The
    cause of the first part is not isolated yet.
 
+Power-down current from b's tie delay
+   In the CI job of c7efcc4 the idd deck at tt gave 1.218 uA in power-down and 5.486 uA in a
+   power-down with the clock stopped, against 0.5 uA (0.050 and 0.051 uA in the job of de08b28).
+   The delay that lets b go about 4 us after enable is an RC of 1.6 MOhm and 3.6 pF into a kit
+   buffer. After act fell, the RC emptied through the same 1.6 MOhm, and its node crossed the
+   buffer's threshold for several microseconds, 3 us into each power-down, where the deck reads
+   the current, so the buffer and the gates after it conducted from rail to rail. An NMOS with
+   its gate on actb now empties the node within 0.1 us in power-down, and the idd deck at tt gives
+   0.0499 uA, 0.0504 uA with the clock stopped and 383.5 uA active (signoff sim ... idd --corner
+   tt). After a power-down of 1 ms the node had emptied either way, so the hold and wake decks
+   start their enable from the same state as before.
+
 Supply current deck stopped at the forced power-down, again
    The idd deck at tt stopped with "timestep too small" at node ibias at 16.56 us, where en_slow
    turns the biases off after the clock has stopped, after the string ends were decoupled to vcm
@@ -599,3 +860,45 @@ Supply current deck stopped at the forced power-down, again
    deck now also holds the step to 2 ns from 16.45 to 16.75 us, and in the CI job of de08b28 it
    ran through and gave 370.5 uA active, 0.050 uA in power-down and 0.051 uA with the clock
    stopped.
+
+Supply current deck stopped at the clocked hold
+   Once the sequencer cleared from en_fast, the idd deck at tt stopped with "timestep too small"
+   (reported at node en) at 6.04 us, where the hold taken on the clock edge after the first
+   power-down turns the biases off, and 1 ns breakpoints from 6.0 to 6.1 us did not help. A
+   copy of the run that saved every node showed bias_late falling and hold_late rising together
+   into the nand gates that order them, as before the change. The same deck ran through at
+   trtol 1 (912 s) and at reltol 1e-4 (1393 s), and now runs at trtol 1.
+
+Verilog-A model
+---------------
+
+Reserved word as a port name
+   OpenVAF refused a port named release, which is a Verilog-AMS keyword. The port that
+   carries the hold release is named released.
+
+Model corner off by up to 1.6% at the hot corners
+   With a real Gm the model's -3 dB frequency was 0.17 to 1.58% below the transistor ladder's
+   (model bench at the five corners, extracted gm cell), and its ripple was lower at ss_hot and
+   ff_hot. The gm cell lags by 0.33 degrees at 1 MHz at tt and by 0.84 and 1.05 degrees at ss_hot
+   and ff_hot. The lag is now measured at 1 MHz and modelled as a delay on each unit's current,
+   and the error fell to 0.06 to 1.2%.
+
+Output conductance taken from DC
+   Gm·Rout from the DC sweep is 325 at tt, and 219 at 1 MHz, because the cell's output
+   conductance rises with frequency. With the DC value the model's ripple was too high where the
+   excess phase was modelled. The model takes the output conductance at 1 MHz, and the error is
+   0.02 to 1.11% at the five corners.
+
+Time step too small in the model's transient
+   With the excess phase written as ddt() inside a variable, OpenVAF built an implicit equation
+   for it, and every transient stopped 10 ps after its start with "timestep too small" on that
+   node. The phase is now a charge contribution of its own on each node, which gives the same AC
+   response.
+
+Hold leakage from a static deck
+   The first hold figure was the current into x with x, vc_int, vcm and the string held at their
+   active values in power-down. It gave 1.4 pA at ff_hot, 0.07 mV over 1 ms, against the
+   3.24 mV of the hold bench at ff_hot and 105 C. In power-down vcm falls to about 23 mV within
+   30 us, and x and vc_int drift by about 0.45 V over the millisecond, which the static deck
+   could not show. The hold figure now comes from 1 ms of the tuning loop and bias_gen in
+   power-down, which gives 5.59 mV at ff_hot.

@@ -37,15 +37,16 @@ xmvref vref pbias vdd vdd sg13_lv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u 
 xcref vref vss cap_cmim w=26u l=26u ; 1 pF, 1 MHz pole against vdd noise
 
 * vcm buffer input stage
-* Each load is a diode beside a 0.75 uA source, so the diode carries a quarter of the branch and
-* the output mirrors gain four.
+* Each load is a diode beside a 1.75 uA source, so the diode carries an eighth of its 2 uA branch.
+* At start-up the whole 4 uA tail can reach one diode, which drives its output device to nine times
+* its rest current.
 xmpairref stagea vref tail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; low Vth at long L leaves tail headroom at ss_cold
 xmpairfb stageb vcm tail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtail tail ibias vss vss sg13_lv_nmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 uA
+xmtail tail ibias vss vss sg13_lv_nmos w=1u l=4u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 uA, twice the rest current that the outputs need, so that vcm slews at start-up
 xmloada stagea stagea vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; short, to keep the stagea pole above 20 MHz
 xmloadb stageb stageb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmsourcea stagea pbias vdd vdd sg13_lv_pmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 0.75 uA
-xmsourceb stageb pbias vdd vdd sg13_lv_pmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmsourcea stagea pbias vdd vdd sg13_lv_pmos w=3.5u l=4u as=1.19p ad=1.19p ps=7.68u pd=7.68u ; 1.75 uA, leaving the diode its 0.25 uA
+xmsourceb stageb pbias vdd vdd sg13_lv_pmos w=3.5u l=4u as=1.19p ad=1.19p ps=7.68u pd=7.68u
 
 * vcm buffer output stage
 * One half of the pair drives the PMOS output and the other the NMOS one, so vcm sinks as well as

@@ -38,22 +38,36 @@ xleada sp sn cap_cmim w=4.03u l=4.03u ; 25 fF
 xleadb sn sp cap_cmim w=4.03u l=4.03u
 
 * Triode stack
-* Twelve short devices in series act as one of w/l 0.37 that keeps the short-channel threshold,
+* Twenty-four short devices in series act as one of w/l 0.37 that keeps the short-channel threshold,
 * so the stack is still nearly off at vc = vcm, where its Vgs equals that of the input pair.
-* Twelve is a compromise. The stack's gate area sets the Gm mismatch of the cell, 1.8% (one sigma)
-* against 1.4% with thirty 2u/0.18u devices, and six devices would give 3.2%.
-xtri1 sp vc tri1 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.8u keeps w/l of the twelve at 0.37
-xtri2 tri1 vc tri2 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xtri3 tri2 vc tri3 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xtri4 tri3 vc tri4 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xtri5 tri4 vc tri5 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xtri6 tri5 vc tri6 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xtri7 tri6 vc tri7 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xtri8 tri7 vc tri8 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xtri9 tri8 vc tri9 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xtri10 tri9 vc tri10 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xtri11 tri10 vc tri11 vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xtri12 tri11 vc sn vss sg13_lv_nmos w=0.8u l=0.18u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* The stack's gate area sets most of the cell's Gm mismatch, and the replica and the ladder must stay
+* one design, so every cell carries the large stack. Twelve 0.8u/0.18u devices gave 1.64% of Gm
+* (one sigma) and these 0.89% in a DC deck of 72 cells at tt. Twelve 1.6u/0.36u devices of the same
+* area gave 1.02%, but their lower threshold at L = 0.36 um reaches 12.5 uS below vc = 0.74 V.
+xtri1 sp vc tri1 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; four times the gate area of twelve 0.8u devices, at the same w/l and L
+xtri2 tri1 vc tri2 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri3 tri2 vc tri3 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri4 tri3 vc tri4 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri5 tri4 vc tri5 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri6 tri5 vc tri6 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri7 tri6 vc tri7 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri8 tri7 vc tri8 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri9 tri8 vc tri9 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri10 tri9 vc tri10 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri11 tri10 vc tri11 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri12 tri11 vc tri12 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri13 tri12 vc tri13 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri14 tri13 vc tri14 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri15 tri14 vc tri15 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri16 tri15 vc tri16 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri17 tri16 vc tri17 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri18 tri17 vc tri18 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri19 tri18 vc tri19 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri20 tri19 vc tri20 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri21 tri20 vc tri21 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri22 tri21 vc tri22 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri23 tri22 vc tri23 vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtri24 tri23 vc sn vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * PMOS loads
 xloadp cp vbp vdd vdd sg13_lv_pmos w=10u l=4u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 7.5 uA, three vbp units

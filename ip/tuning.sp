@@ -33,12 +33,27 @@ xcout4p b chopb routn vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd
 * sees the load it has in the ladder.
 xcb b vss cap_cmim w=37.18u l=37.18u ; 2.08 pF
 
-* Park b in powered hold
+* Park b after enable
 * In power-down b sinks with the replica's outputs, and the replica's low-gain CMFB took over 2 us
 * to bring it back, whose charge then went into x at the release (a 38 mV dip of vc_int - x at
-* wake_count 8). Tied to vcm in powered hold, b starts each release about 40 mV from its
-* operating point, and vc_int - x dips by about 6 mV instead.
-xbtie btie holdb actb vdd vss sg13g2_nor2_1
+* wake_count 8). b is therefore tied to vcm from enable, while the biases start, and let go about
+* 4 us later, or at the release if that comes first. Its operating point lies about 40 mV under
+* vcm, and a tie held up to a late release left the replica's common-mode current that moves it
+* there, about 50 fC, on Cint (W5). Let go earlier, b settles while the hold lasts. The delay is
+* longer than the shortest hold at every corner, because b let go before the biases have
+* settled wanders by 100 mV.
+xparkr1 act park1 vss rppd w=0.5u l=770u ; 400k
+xparkr2 park1 park2 vss rppd w=0.5u l=770u
+xparkr3 park2 park3 vss rppd w=0.5u l=770u
+xparkr4 park3 park_rc vss rppd w=0.5u l=770u ; 1.6M in all
+xparkc park_rc vss cap_cmim w=49u l=49u ; 3.6 pF, about 4 us to the buffer threshold
+xparksquare act_slow park_rc vdd vss sg13g2_buf_1
+* Empty the delay in power-down
+* Left to the 1.6M alone, park_rc fell through the buffer's threshold for several microseconds
+* after act fell, and the buffer's shoot-through raised the power-down current from 0.05 to 1.2 uA
+* 3 us into a power-down, and to 5.5 uA 3 us after a power-down with the clock stopped (idd, tt).
+xparkreset park_rc actb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 20k on, so 3.6 pF empties in 0.1 us; L = 0.5 um keeps its leakage far under the 0.75 uA of the 1.6M while it charges
+xbtie btie holdb actb act_slow vdd vss sg13g2_nor3_1
 xbtieinv btieb btie vdd vss sg13g2_inv_1
 xbtien b btie vcm vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the size of the hold switch ties, about 20k, so b follows vcm within 0.1 us
 xbtiep b btieb vcm vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -82,6 +97,8 @@ xcp11 bypassb vss cparasitic c=1f
 xcp3 b vss cparasitic c=10f
 xcp12 btie vss cparasitic c=1f
 xcp13 btieb vss cparasitic c=1f
+xcp14 park_rc vss cparasitic c=2f
+xcp15 act_slow vss cparasitic c=2f
 xcp4 rinp vss cparasitic c=2f
 xcp5 rinn vss cparasitic c=2f
 xcp6 routp vss cparasitic c=3f

@@ -8,7 +8,7 @@
 xclkgate clkg clk bias_en vdd vss sg13g2_and2_1
 
 * Sequencer
-xsequencer vdd vss clkg en wc0 wc1 wc2 wc3 wc4 wc5 bias_en_raw hold_raw chop_raw ready_raw wake_sequencer
+xsequencer vdd vss clkg en en_fast wc0 wc1 wc2 wc3 wc4 wc5 bias_en_raw hold_raw chop_raw ready_raw wake_sequencer
 
 * Delay the hold and bias_en
 * The sequencer moves both on a rising clock edge. About 30 ns later the vc_int sawtooth crosses

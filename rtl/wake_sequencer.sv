@@ -4,6 +4,7 @@
 module wake_sequencer (
     input  logic       clk,
     input  logic       en,
+    input  logic       en_fast,
     input  logic [5:0] wake_count,
     output logic       bias_en,
     output logic       hold,
@@ -21,9 +22,12 @@ module wake_sequencer (
   logic [5:0] last_count;
 
   // Synchronise en to clk
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) enable_sync <= 2'b00;
-    else enable_sync <= {enable_sync[0], 1'b1};
+  // Every register clears while en_fast is low. en_fast rises with en and falls with en_slow,
+  // at least 0.35 us after en, so with the clock running the hold is always taken on a clock
+  // edge first, and without a clock the clear takes it.
+  always_ff @(posedge clk or negedge en_fast) begin
+    if (!en_fast) enable_sync <= 2'b00;
+    else enable_sync <= {enable_sync[0], en};
   end
 
   // Hold for at least eight cycles
@@ -31,11 +35,15 @@ module wake_sequencer (
 
   // Count the wait, then the settling time and the chopper period
   // The counter restarts at the release, so ready follows four cycles later and chop toggles
-  // every eight cycles from then on. Every register clears on the first rising clock edge with
-  // en low or the synchroniser not yet full, so the hold is always taken and released at the
-  // same point of the clock cycle, whatever the phase at which en falls.
-  always_ff @(posedge clk) begin
-    if (en && enable_sync[1]) begin
+  // every eight cycles from then on. The clocked clear on the first edge with en low keeps the
+  // hold at the same point of the clock cycle, whatever the phase at which en falls.
+  always_ff @(posedge clk or negedge en_fast) begin
+    if (!en_fast) begin
+      count       <= '0;
+      released    <= 1'b0;
+      ready_state <= 1'b0;
+      chop_state  <= 1'b0;
+    end else if (en && enable_sync[1]) begin
       if (!released) begin
         if (count == last_count) begin
           released <= 1'b1;
@@ -58,17 +66,10 @@ module wake_sequencer (
 
   // Decode the outputs
   // The biases stay on after en falls until the hold is taken, and the clock gate follows
-  // bias_en. The if form resolves an unknown state after power-on to the power-down state
-  // (hold high, the rest low), where a plain assign would pass the unknown on.
-  always_comb begin
-    if (en || released) bias_en = 1'b1;
-    else bias_en = 1'b0;
-    if (released) hold = 1'b0;
-    else hold = 1'b1;
-    if (released && ready_state) ready = 1'b1;
-    else ready = 1'b0;
-    if (released && chop_state) chop = 1'b1;
-    else chop = 1'b0;
-  end
+  // bias_en. ready falls with en at once.
+  assign bias_en = en | released;
+  assign hold    = ~released;
+  assign ready   = en & released & ready_state;
+  assign chop    = released & chop_state;
 
 endmodule

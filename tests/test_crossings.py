@@ -6,6 +6,8 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 
+import pytest  # noqa: E402
+
 import crossings  # noqa: E402
 
 DECK = """* run at tt, 1.2 V, 27 C
@@ -58,3 +60,37 @@ def test_limit_text():
     assert crossings.limit_text({"min": 55, "unit": "deg"}) == "at least 55 deg"
     assert crossings.limit_text({"max": 2.0, "unit": "us"}) == "at most 2 us"
     assert crossings.limit_text({"min": 0.95, "max": 1.05, "unit": "MHz"}) == "0.95 to 1.05 MHz"
+
+
+CONTROL = """.param vdd=1.2
+.control
+save vc
+set xtrtol=3
+alterparam celsius = $temp
+reset
+tran 10n 26u 0 20n
+meas tran vc_final avg v(vc) from=16u to=26u
+.endc
+.end
+"""
+
+
+def test_start_only_keeps_the_set_up_and_cuts_the_analyses():
+    text = crossings.start_only(CONTROL)
+    assert "set xtrtol=3" in text and "alterparam celsius = $temp" in text and "reset" in text
+    assert "tran 1n 50n" in text
+    assert "tran 10n 26u" not in text and "meas tran vc_final" not in text
+    assert text.rstrip().endswith(".end")
+
+
+def test_start_only_cuts_at_a_loop_before_the_first_analysis():
+    deck = CONTROL.replace("tran 10n 26u 0 20n", "repeat 3\n  stop when time = 1u\nend\ntran 10n 5u")
+    text = crossings.start_only(deck)
+    assert "repeat" not in text and "stop when" not in text and "tran 1n 50n" in text
+
+
+def test_start_only_refuses_a_deck_without_control_or_analysis():
+    with pytest.raises(SystemExit):
+        crossings.start_only(".param vdd=1.2\n.end\n")
+    with pytest.raises(SystemExit):
+        crossings.start_only(".control\nsave vc\n.endc\n.end\n")

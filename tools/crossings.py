@@ -87,7 +87,7 @@ def typical_deck(bench):
     """Have signoff write the bench's deck at tt, and return its folder."""
     print(f"crossings: {bench} at tt through signoff sim", flush=True)
     # A row missed at tt makes signoff sim exit 1, and its deck still serves
-    status = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"],
+    status = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0"],
                             stdout=subprocess.DEVNULL).returncode
     run = Path(f"build/signoff/zamtune.sim.{bench}/spec/{bench}/tt")
     if not (run / "run.sp").is_file():
@@ -119,17 +119,44 @@ def retarget(deck, process, vdd, temp, passives):
     return "\n".join(lines) + "\n"
 
 
-def run_crossing(bench, source, name, condition, post):
+def start_only(deck, stop="50n"):
+    """Return the deck text with its control block cut after its set-up and a short transient.
+
+    The set-up is every line before the first analysis or loop, so that the deck's own
+    parameters, options and resets still apply to its first operating point.
+    """
+    lines = deck.splitlines()
+    if ".control" not in [line.strip().lower() for line in lines]:
+        raise SystemExit("crossings: the deck has no control block")
+    out = []
+    inside = False
+    for line in lines:
+        word = line.strip().lower()
+        if word == ".control":
+            inside = True
+            out.append(line)
+            continue
+        if inside and re.match(r"^(tran|op|ac|noise|dc|repeat|while|dowhile)\b", word):
+            out += [f"tran 1n {stop}", 'echo "start = 1"', ".endc", ".end"]
+            return "\n".join(out) + "\n"
+        out.append(line)
+    raise SystemExit("crossings: the deck's control block has no analysis")
+
+
+def run_crossing(bench, source, name, condition, post, start=False):
     """Run one crossing and return its figures."""
     process, vdd, temp, passives = condition
-    folder = Path(f"build/crossings/{bench}/{name}")
+    folder = Path(f"build/crossings/{bench}{'_start' if start else ''}/{name}")
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(source, folder)
     spiceinit = source.parents[2] / "spice" / ".spiceinit"
     shutil.copy(spiceinit, folder / ".spiceinit")
-    deck = (source / "run.sp").read_text()
-    (folder / "run.sp").write_text(retarget(deck, process, vdd, temp, passives))
+    deck = retarget((source / "run.sp").read_text(), process, vdd, temp, passives)
+    if start:
+        deck = start_only(deck)
+        post = None
+    (folder / "run.sp").write_text(deck)
     print(f"crossings: {bench} at {name}", flush=True)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
@@ -156,6 +183,9 @@ def main():
     parser.add_argument("benches", nargs="+")
     parser.add_argument("--only", nargs="*", choices=sorted(CROSSINGS))
     parser.add_argument("--table", help="write the judged figures here as a list table")
+    parser.add_argument("--start", action="store_true",
+                        help="run only each deck's set-up and first 50 ns, to see that it starts")
+    parser.add_argument("--deck", help="take the deck at tt from this run folder instead of signoff sim")
     args = parser.parse_args()
     names = args.only or list(CROSSINGS)
     by_figure = rows()
@@ -165,9 +195,11 @@ def main():
     entries = []
     for bench in args.benches:
         post = bench_post(bench)
-        source = typical_deck(bench)
+        source = Path(args.deck) if args.deck else typical_deck(bench)
+        if not (source / "run.sp").is_file():
+            raise SystemExit(f"crossings: no deck in {source}")
         for name in names:
-            figures, error = run_crossing(bench, source, name, CROSSINGS[name], post)
+            figures, error = run_crossing(bench, source, name, CROSSINGS[name], post, args.start)
             process, vdd, temp, passives = CROSSINGS[name]
             where = f"{bench} {name} ({process}, {vdd} V, {temp} C, {passives})"
             conditions = f"{process}, {vdd} V, {temp} C, {passives}"

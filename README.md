@@ -42,92 +42,107 @@ make test    # build from source, the Python tests, then signoff run on each con
 ## Results
 
 The table below is from one `signoff run signoff/zamtune.toml` in the CI job on a clean clone
-of commit de08b28 on 8 cores (later commits change only documents and signoff/pending), and was
-written by `tools/results_table.py` from that run's values.csv. The gm cell is simulated as its
-extracted layout in every bench (the eight ladder units, the replica and the spare cell that
-centres the reference string), and every other block as its schematic, which is why signoff
-calls these values "on the schematic". Corners are the locked ones: tt (1.2 V, 27 C), and ss and
-ff at 1.08 and 1.32 V, -40 and 105 C, with the passives' worst and best cases. The gm cell
-alone passes `signoff run signoff/gm_cell.toml` (DRC, LVS, extraction and gm_rout on the
-extracted cell).
+of commit cf9d5e1 on 8 cores, which ended SIGNOFF OPEN, and was written by
+`tools/results_table.py` from that run's values.csv. The gm cell is simulated as its extracted
+layout in every bench (the eight ladder units, the replica and the spare cell that centres the
+reference string), and every other block as its schematic, which is why signoff calls these
+values "on the schematic". Corners are the locked ones: tt (1.2 V, 27 C), and ss and ff at 1.08
+and 1.32 V, -40 and 105 C, with the passives' worst and best cases. model_agreement comes from
+the Verilog-A model against the transistor ladder at the same corner, logic_bench and
+logic_reset from Icarus, and slack_slow, slack_fast and route_violations from the sequencer's run
+through the stock flow, all in the same job. Every tuned figure is read from a lock whose
+residual a row judges (ac_lock_residual, noise_lock_residual, main_lock_residual,
+hd3_lock_residual). The gm cell alone passes `signoff run signoff/gm_cell.toml` (DRC, LVS,
+extraction and gm_rout on the extracted cell), SIGNOFF PASS in the same job.
 
 | Row | Limit | Values by corner | Status |
 |---|---|---|---|
-| f3db | 0.95 to 1.05 MHz | tt 0.9931, ss_hot 1.033, ss_cold 0.9766, ff_cold 0.9733, ff_hot 0.9837 | met |
-| f3db_mismatch | 0.95 to 1.05 MHz | 10 samples at tt: 0.9471 to 1.015 | pending (1 of 10 outside) |
-| ripple | at most 1 dB | tt 0.5223, ss_hot 0.7076, ss_cold 0.4916, ff_cold 0.5713, ff_hot 0.5852 | met |
-| stopband | at least 26 dB | tt 40.16, ss_hot 39.83, ss_cold 40.07, ff_cold 40.39, ff_hot 40.42 | met |
-| stopband_mismatch | at least 26 dB | 10 samples at tt: 39.73 to 40.57 | met |
-| hd3 | at most -40 dBc | tt -65.02, ss_hot -57.62, ss_cold -45.08, ff_cold -47.73, ff_hot -46.44 | met |
-| hd3_stretch | at most -50 dBc | tt -65.02, ss_hot -57.62, ss_cold -45.08, ff_cold -47.73, ff_hot -46.44 | stretch, not met (3 of 5 outside) |
-| noise_stretch | at most 200 uVrms | tt 285.3, ss_hot 264, ss_cold 239.9, ff_cold 311.4, ff_hot 334.8 | stretch, not met (5 of 5 outside) |
-| wake | at most 0.5 dB | tt 0.002653, ss_hot 0.003446, ff_hot 0.0046 | met |
-| acquire | at most 1 % | tt 0.004875, ss_hot 5.4e-05, ss_cold 0.00225, ff_cold 0.0001686, ff_hot 0.001872 | met |
-| idd_active | at most 400 uA | tt 370.5 | met |
-| idd_powerdown | at most 0.5 uA | tt 0.0496 | met |
-| main_pass_tt | -1 to 1 dB | tt -0.2919 | met |
-| main_reject_tt | at least 26 dB | tt 42.67 | met |
-| main_pass | -1 to 1 dB | tt -0.2919, ss_hot -0.21, ss_cold 0.05862, ff_cold -0.5296, ff_hot -0.6937 | met |
-| main_reject | at least 26 dB | tt 42.67, ss_hot 42.69, ss_cold 42.34, ff_cold 43.37, ff_hot 42.97 | met |
-| cmfb_stability | at least 55 deg | tt 66.98, ss_hot 72.05, ss_cold 64.12, ff_cold 62.07, ff_hot 76.45 | met |
-| integrator_stability | at least 55 deg | tt 66.63, ss_hot 71.31, ss_cold 77.98, ff_cold 63.33, ff_hot 62.37 | met |
-| startup | at most 2 us | tt 1.042, ss_hot 1.037, ss_cold 0.757, ff_cold 1.052, ff_hot 1.097 | met |
-| model_agreement | at most 3 % | not measured | pending |
-| logic_bench | at most 0 | not measured | pending |
-| logic_reset | at most 0 | not measured | pending |
-| slack_slow | at least 0 ns | not measured | pending |
-| slack_fast | at least 0 ns | not measured | pending |
-| route_violations | at most 0 | not measured | pending |
+| f3db | 0.95 to 1.05 MHz | tt 0.9861, ss_hot 1.035, ss_cold 0.9805, ff_cold 0.9743, ff_hot 0.9843 | met |
+| f3db_mismatch | 0.95 to 1.05 MHz | 10 samples at tt: 0.9586 to 1.023 | met |
+| ripple | at most 1 dB | tt 0.4927, ss_hot 0.6842, ss_cold 0.4978, ff_cold 0.5953, ff_hot 0.5589 | met |
+| stopband | at least 26 dB | tt 40.19, ss_hot 39.86, ss_cold 40.09, ff_cold 40.4, ff_hot 40.44 | met |
+| stopband_mismatch | at least 26 dB | 10 samples at tt: 39.68 to 40.42 | met |
+| hd3 | at most -40 dBc | tt -64.82, ss_hot -56.09, ss_cold -44.34, ff_cold -48.42, ff_hot -46.7 | met |
+| hd3_stretch | at most -50 dBc | tt -64.82, ss_hot -56.09, ss_cold -44.34, ff_cold -48.42, ff_hot -46.7 | stretch, not met (3 of 5 outside) |
+| noise_stretch | at most 200 uVrms | tt 286.5, ss_hot 263.2, ss_cold 238.4, ff_cold 309.8, ff_hot 333.1 | stretch, not met (5 of 5 outside) |
+| wake | at most 0.5 dB | tt 0.00596, ss_hot 0.004437, ff_hot 0.006058 | met |
+| acquire | at most 1 % | tt 0.001984, ss_hot 0.003516, ss_cold 0.004383, ff_cold 0.0003139, ff_hot 0.008029 | met |
+| idd_active | at most 400 uA | tt 383.5 | met |
+| idd_powerdown | at most 0.5 uA | tt 0.04992 | met |
+| main_pass_tt | -1 to 1 dB | tt -0.2949 | met |
+| main_reject_tt | at least 26 dB | tt 42.61 | met |
+| main_pass | -1 to 1 dB | tt -0.2949, ss_hot -0.2108, ss_cold 0.0678, ff_cold -0.539, ff_hot -0.7046 | met |
+| main_reject | at least 26 dB | tt 42.61, ss_hot 42.67, ss_cold 42.31, ff_cold 43.45, ff_hot 42.97 | met |
+| cmfb_stability | at least 55 deg | tt 66.64, ss_hot 71.76, ss_cold 63.78, ff_cold 61.62, ff_hot 76.1 | met |
+| integrator_stability | at least 55 deg | tt 67.29, ss_hot 71.68, ss_cold 78.38, ff_cold 64.22, ff_hot 62.6 | met |
+| startup | at most 2 us | tt 1.042, ss_hot 1.037, ss_cold 0.762, ff_cold 1.052, ff_hot 1.097 | met |
+| model_agreement | at most 3 % | tt 0.0125, ss_hot 0.0495, ss_cold 0.2603, ff_cold 0.1034, ff_hot 1.096 | met |
+| logic_bench | at most 0 | tt 0 | met |
+| logic_reset | at most 0 | tt 0 | met |
+| slack_slow | at least 0 ns | tt 0.3887 | met |
+| slack_fast | at least 0 ns | tt 0.1356 | met |
+| route_violations | at most 0 | tt 0 | met |
 | gm_rout | at least 150 | tt 328.8, ss_hot 203.7, ss_cold 362.2, ff_cold 421.6, ff_hot 176.6 | met |
-| gm_at_vcm | at most 8.75 uS | tt 5.939, ss_hot 5.26, ss_cold 5.987, ff_cold 6.739, ff_hot 5.92 | met |
-| replica_offset | at most 12.5 nA | tt 0.1419, ss_hot 1.146, ss_cold 1.129, ff_cold 0.4901, ff_hot 1.22 | met |
-| main_corner | -4.25 to -1.67 dB | tt -3.166, ss_hot -1.972, ss_cold -3.359, ff_cold -3.346, ff_hot -3.411 | met |
+| gm_at_vcm | at most 8.75 uS | tt 6.002, ss_hot 5.346, ss_cold 6.048, ff_cold 6.772, ff_hot 5.959 | met |
+| replica_offset | at most 12.5 nA | tt 0.1319, ss_hot 1.162, ss_cold 1.171, ff_cold 0.5173, ff_hot 1.294 | met |
+| main_corner | -4.25 to -1.67 dB | tt -3.324, ss_hot -2.084, ss_cold -3.483, ff_cold -3.381, ff_hot -3.576 | met |
 | main_ready | 3 to 3.75 us | tt 3.263, ss_hot 3.264, ss_cold 3.264, ff_cold 3.263, ff_hot 3.263 | met |
 | main_chop | at least 4 | tt 5, ss_hot 5, ss_cold 5, ff_cold 5, ff_hot 5 | met |
-| hold_droop | at most 5 mV | tt 0.2625, ss_hot 0.4712, ff_hot 3.24 | met |
-| wake_corner | at most 1.5 % | tt 0.09078, ss_hot 0.05407, ff_hot 0.1707 | met |
-| wake_corner_count8 | at most 1.5 % | tt 1.33, ss_hot 1.115, ff_hot 1.341 | met |
-| wake_step | at most 5 mV | tt 5.399, ss_hot 5.117, ff_hot 5.619 | pending (3 of 3 outside) |
-| wake_step_count8 | at most 5 mV | tt 6.309, ss_hot 7.676, ff_hot 5.857 | pending (3 of 3 outside) |
-| idd_powerdown_stopped | at most 0.5 uA | tt 0.05104 | met |
-| bias_startup | at most 2 us | tt 2.174, ss_hot 2.14, ss_cold 2.464, ff_cold 2.073, ff_hot 1.71 | pending (4 of 5 outside) |
-| vcm_buffer_stability | at least 55 deg | tt 74.83, ss_hot 78.33, ss_cold 72.65, ff_cold 71.64, ff_hot 76.74 | met |
+| hold_droop | at most 5 mV | tt 0.2834, ss_hot 0.5339, ff_hot 3.146 | met |
+| wake_corner | at most 1.5 % | tt 0.4281, ss_hot 0.5334, ff_hot 0.1597 | met |
+| wake_corner_count8 | at most 1.5 % | tt 1.442, ss_hot 1.183, ff_hot 1.395 | met |
+| wake_step | at most 5 mV | tt 1.837, ss_hot 1.727, ff_hot 3.067 | met |
+| wake_step_count8 | at most 5 mV | tt 4.542, ss_hot 5.746, ff_hot 4.007 | pending (1 of 3 outside) |
+| idd_powerdown_stopped | at most 0.5 uA | tt 0.05044 | met |
+| bias_startup | at most 2 us | tt 1.862, ss_hot 1.904, ss_cold 2.203, ff_cold 1.735, ff_hot 1.354 | pending (1 of 5 outside) |
+| vcm_buffer_stability | at least 55 deg | tt 70.59, ss_hot 74.54, ss_cold 68.15, ff_cold 66.97, ff_hot 72.76 | met |
+| ac_lock_residual | at most 0.1 % | tt 0.05647, ss_hot 0.02298, ss_cold 0.01212, ff_cold 0.03645, ff_hot 0.0309 | met |
+| ac_lock_residual_mismatch | at most 0.1 % | 10 samples at tt: 0.008738 to 0.06778 | met |
+| noise_lock_residual | at most 0.1 % | tt 0.05647, ss_hot 0.02298, ss_cold 0.01212, ff_cold 0.03645, ff_hot 0.0309 | met |
+| main_lock_residual | at most 0.1 % | tt 0.01717, ss_hot 0.3109, ss_cold 0.005555, ff_cold 0.01122, ff_hot 0.04213 | pending (1 of 5 outside) |
+| hd3_lock_residual | at most 0.1 % | tt 0.02781, ss_hot 0.318, ss_cold 0.002943, ff_cold 0.008902, ff_hot 0.05647 | pending (1 of 5 outside) |
+| idd_ready_low | at most 1000 ns | tt 0.55 | met |
 
 Every row marked pending stands in signoff/pending with its reason and its best figure, and
-so do the Verilog-A model, the sequencer's own benches and flow, the drawn ladder and the
-planted faults that come with them. The crossings of the supply, temperature and passive
-ranges are in doc/crossings.rst, and the hold phase sweep in doc/hold_phases.rst.
+so does the drawn ladder. The crossings of the supply, temperature and passive ranges are in
+doc/crossings.rst, the lock and its residual in doc/lock.rst, and the hold phase sweep in
+doc/hold_phases.rst.
 
 ## Run time
 
-The CI job took 37.9 minutes of wall time on 8 cores and 237.6 CPU minutes summed over every
+The CI job took 57.8 minutes of wall time on 8 cores and 318.9 CPU minutes summed over every
 process it ran, against an aim of 30 minutes and 200 CPU minutes, so a 2-core machine would not
 finish it within CI's 120 minutes. The budget stands in signoff/pending. The table gives the
 time from each run's deck to the end of its log in that job, which with one thread a run and
 no more runs than cores is close to its CPU time. The transients run with gear at reltol 1e-3,
-and the decks with the XSPICE sequencer set xtrtol = 3.
+and the decks with the XSPICE sequencer set xtrtol = 3 (idd runs at trtol 1).
 
 | Bench | Runs | Time of one run (s) | Sum (min) |
 |---|---|---|---|
-| wake (about 8 us locked, 1 ms of power-down, 30 us after enable) | 6 | 691 to 843 | 77.2 |
-| main (26 us) | 5 | 392 to 504 | 36.5 |
-| ac (8 us lock, then AC) | 15 | 106 to 157 | 35.7 |
-| acquire (88 us of the tuning loop) | 5 | 333 to 453 | 34.9 |
-| hd3 (18 us) | 5 | 306 to 375 | 28.3 |
-| idd (20 us) | 1 | 638 | 10.6 |
-| noise (6 us lock, then .noise) | 5 | 71 to 105 | 7.4 |
-| hold (about 8 us locked of the tuning loop, 1 ms of power-down) | 3 | 121 to 131 | 6.4 |
-| bias_startup, integrator, vcm_buffer, startup, cmfb, gm, replica | 5 each | 1 to 13 | 2.8 |
-| total | | | 239.6 |
+| ac (locked in chop-period steps until settled, then AC) | 15 | 220 to 461 | 86.6 |
+| wake (about 8 us locked, 1 ms of power-down, 30 us after enable) | 6 | 759 to 871 | 81.0 |
+| hd3 (26 us) | 5 | 396 to 469 | 37.3 |
+| main (26 us) | 5 | 362 to 437 | 32.9 |
+| acquire (88 us of the tuning loop) | 5 | 287 to 387 | 29.5 |
+| noise (locked as ac, then .noise) | 5 | 181 to 257 | 18.0 |
+| idd (20 us) | 1 | 728 | 12.1 |
+| hold (about 8 us locked of the tuning loop, 1 ms of power-down) | 3 | 91 to 100 | 4.8 |
+| bias_startup, integrator, vcm_buffer, startup, cmfb, gm, replica | 5 each | 1 to 14 | 2.7 |
+| total | | | 304.9 |
+
+The planted faults add five ac runs (ladder_cl_oversized) and short integrator and logic runs,
+617 s of the job's wall time.
 
 ## How it works
 
 Each of the eight ladder units is a fully differential NMOS pair (6 um fingers, wide enough that
 the tails stay saturated at ss_cold) with split tails and an NMOS
 cascode, loaded by cascoded PMOS sources and held at vcm by its own low-gain CMFB. Between
-the two sources sits a 231 kOhm rppd resistor in parallel with a stack of twelve short NMOS
+the two sources sits a 231 kOhm rppd resistor in parallel with a stack of twenty-four short NMOS
 devices whose gates are the control voltage vc, so vc sets Gm with no DC drop across the
-degeneration. Gm is 12.5 uS when tuned and the ladder's capacitors are C1 = C3 = 3.48 pF,
+degeneration. The stack's gate area sets most of a cell's Gm mismatch, and it is four times
+that of the earlier twelve-device stack, which matters most for the replica, since it stands
+alone against the eight ladder units. Gm is 12.5 uS when tuned and the ladder's capacitors are C1 = C3 = 3.48 pF,
 CL = 2.32 pF and C2 = 0.235 pF as differential equivalents, less each node's parasitics.
 
 The replica is the same cell. Its input is dV (about 53 mV) from a string of matched rppd
@@ -147,14 +162,23 @@ from the integrator output through a 100 kHz rppd and MIM filter.
 The sequencer moves hold and the biases only on a rising clock edge. When en falls, hold
 rises on the next edge, delayed 28 ns by an rppd and MIM so that it lands where the vc_int
 sawtooth crosses its mean. The replica and the SC resistor each reach x through a hold switch
-of their own (NMOS only, so that no n-well junction leaks into x), which then cuts them off from x and ties them to vcm, and b is tied to vcm as
-well. The biases fall only once the hold is high, and bias_gen then turns every bias off and
+of their own (NMOS only, so that no n-well junction leaks into x), which then cuts them off from x and ties them to vcm. The biases fall only once the hold is high, and bias_gen then turns every bias off and
 cuts the integrator's output stage in its supply legs. The ripple filter is cut from vc_int,
 so the charge on Cint is kept whatever the ladder's gate leakage does to vc. If no clock edge
-comes, en_slow (en delayed by about 0.55 us) forces the hold and turns the biases off.
+comes, en_slow (en delayed by about 0.55 us) forces the hold and turns the biases off, and
+en_fast (en or en_slow) clears every register of the sequencer, so that chop falls and the
+outputs reach their power-down state as well. en_fast falls at least 0.35 us after en at every
+corner, later than the next clock edge, so with the clock running the hold is always taken on
+that edge. ready is gated by en and falls at once.
 
 At enable the integrator restores x to vcm, which brings vc_int back to its held value, and a
 bypass across the ripple filter brings vc back to vc_int within a fraction of a microsecond.
+b, which sinks in power-down, is tied to vcm for about 4 us after the biases start, and then
+settles at its operating point, about 40 mV under vcm, before a long hold is released. The
+delay is an RC into a kit buffer, which an NMOS empties at once in power-down, so that the
+buffer's input never lingers at its threshold there. The vcm
+buffer's input stage runs at 4 uA, twice what its outputs need at rest, so that vcm slews
+quickly from zero at enable.
 After max(wake_count, 8) clock cycles the hold is released on a clock edge, the bypass opens,
 and ready rises four cycles later. en must be low at power-on, and the clock must run from
 enable.
@@ -171,6 +195,8 @@ enable.
 | ip/zamtune.sp | the top level |
 | ip/wake_sequencer_cosim.sp | the sequencer in ngspice through d_cosim and Icarus |
 | rtl/wake_sequencer.sv | the sequencer |
+| flow/ | the sequencer's configuration, constraints, timing script and run script for the stock OpenROAD flow |
+| tests/rtl/ | the sequencer's reset test and self-checking bench in Icarus |
 | benches/ | one ngspice deck for every row of signoff/zamtune.toml |
 | tools/measure.py | tone, HD3 and AC figures from the benches' tables |
 | layout/gm_cell.py, layout/gm_cell.png | the gm cell's layout script and a picture of it (layout/README.md) |
@@ -178,11 +204,18 @@ enable.
 | tools/rules.py | the project's own measure of LU.b and the wide-metal spacing rules on a GDS |
 | tools/crossings.py | runs a bench at the crossings of the supply, temperature and passive ranges |
 | tools/lock_fit.py, tools/wake_fit.py | fit the lock start and the preset lock that the benches start from |
+| tools/lock_check.py | judges the ac bench's f3db from starts 100 mV off the fitted one (doc/lock.rst) |
 | tools/results_table.py | writes the results table below from a sign-off run's values.csv |
+| model/zamtune.va | the Verilog-A model of the ladder, the tuning loop and the hold |
+| tools/model_bench.py | the model bench: the gm cell, the ladder's capacitors and the hold in power-down, then the model against the transistor ladder |
+| tools/model_hd3.py | HD3 of the model against amplitude, from a model bench run's parameters |
+| tools/model_duty.py | the model through 100 duty cycles, from a model bench run's parameters |
 | signoff/zamtune.toml, signoff/gm_cell.toml | the whole IP's configuration, and the drawn gm cell's (DRC, LVS, extraction) |
 | signoff/zamtune.limits.toml, signoff/pending | the locked limits and the list of what is still open |
 | doc/design_review.rst, doc/failures.rst | review findings and design failures |
 | doc/crossings.rst, doc/hold_phases.rst | the crossings runs and the hold phase sweep |
+| doc/model.rst | the Verilog-A model, its agreement with the transistors, its hold, its HD3 runs and its duty-cycle sequence |
+| doc/lock.rst | how the tuned benches lock, their lock residual and the lock check |
 
 `make` builds the sequencer for d_cosim (build/rtl/wake_sequencer.vvp), synthesises it with
 Yosys onto the kit's cells as a SPICE subcircuit (build/rtl/wake_sequencer.sp), which the idd
@@ -195,10 +228,17 @@ and extracts it (build/layout/gm_cell_extracted.spice). Nothing under build/ is 
 | `make main` | the whole circuit at tt |
 | `make rules` | LU.b and wide-metal spacing on every drawn GDS |
 | `make layout` | the gm cell's GDS and its picture |
-| `make crossings` | the block benches at the eight crossings (doc/crossings.rst) |
+| `make crossings` | the block benches and the ac bench at the eight crossings (doc/crossings.rst) |
+| `make logic` | the sequencer's reset test and self-checking bench in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, printing its violations and slack |
+| `make flow-netlist` | the sequencer's reset test and self-checking bench on the netlist that `make flow` routed |
 | `make hold-phases` | the hold bench at eight en-fall phases, at tt, ss_hot and ff_hot (doc/hold_phases.rst) |
 | `make lock-fit` | acquire runs at the five corners, and the lock start of the ac, noise, main and hd3 benches (benches/lock_start.inc) |
+| `make lock-check` | the ac bench from starts 100 mV above and below the fitted one, at tt and ss_cold (doc/lock.rst) |
 | `make wake-fit` | hold runs at tt, ss_hot and ff_hot, and the preset lock of the hold and wake benches (benches/wake_start.inc) |
+| `make model` | compiles the Verilog-A model with OpenVAF (build/model/zamtune.osdi) |
+| `make model-hd3` | the model bench at the five corners, then HD3 of the model at 50 to 400 mVpp, 100 and 300 kHz (doc/model.rst) |
+| `make model-duty` | the model bench at 105 C at tt, ss_hot and ff_hot, then 100 cycles of 1 ms power-down and 20 us enable of the model at wake_count 8 and 63 (doc/model.rst) |
 
 ## Benches
 
@@ -216,10 +256,10 @@ would otherwise stop the run.
 | Bench | What it runs | Figures |
 |---|---|---|
 | main | whole circuit from enable, with Cint charged to its fitted lock, tones of 80, 60 and 60 mVpp at 200 kHz, 1 MHz and 3.2 MHz (200 mVpp in sum), measured over 16 to 26 us | pass_db, reject_db, corner_db, ready_us, chop_toggles |
-| hd3 | whole circuit from enable, with Cint charged to its fitted lock, 200 mVpp at 100 kHz, one period from 8 to 18 us | hd3_dbc |
+| hd3 | whole circuit from enable, with Cint charged to its fitted lock, 200 mVpp at 100 kHz, one period from 16 to 26 us | hd3_dbc |
 | wake | whole circuit locked for about 8 us from a preset lock, 1 ms of power-down at 105 C with the clock stopped, then enable with 500 kHz and 1 MHz tones, at wake_count 63 and 8 | wake_error_db, corner_error_pct, vc_step_mv |
 | hold | tuning loop alone with the ladder's load on vc, locked for about 8 us from a preset lock, 1 ms of power-down at 105 C, enable | held state at each event, droop_mv |
-| idd | whole circuit with the synthesised sequencer, active, power-down with the clock running, then power-down with the clock stopped 50 ns after en falls | active_ua, powerdown_ua, powerdown_stopped_ua |
+| idd | whole circuit with the synthesised sequencer, active, power-down with the clock running, then power-down with the clock stopped 50 ns after en falls | active_ua, powerdown_ua, powerdown_stopped_ua, ready_low_ns |
 | ac | tuning loop locked for 8 us from the fitted lock start, then AC of the ladder at the vc found | f3db_mhz, ripple_db, stopband_db |
 | noise | the same lock for 6 us, then .noise of the ladder from 1 kHz to 10 MHz | noise_uvrms |
 | acquire | tuning loop from an empty hold for 88 us | vc_error_pct |
@@ -230,6 +270,9 @@ would otherwise stop the run.
 | bias_startup | bias_gen from vcm = 0, with one gm cell's tail and load | startup_us, tail and load currents |
 | gm | one gm cell against vc, and its HD3 from a DC sweep | gm_rout, gm_vcm_us, vc_nominal |
 | replica | replica with a shorted input and x held at vcm | ix_na |
+| logic | the sequencer's RTL in Icarus: a reset test from unknown registers, and a self-checking bench over five wake counts and both kinds of power-down | x_outputs, failures |
+| flow | the sequencer placed and routed by the stock OpenROAD flow, then timed in OpenSTA at the slow and fast Liberty corners | violations, slack_slow_ns, slack_fast_ns |
+| model | one gm cell against vc and its input, the ladder's capacitors, the tuning loop in power-down for 1 ms, then AC of the Verilog-A model and the transistor ladder side by side at vc_nominal | the model's parameters, droop_mv, f3db and ripple of both ladders, f3db_error_pct |
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so
 noise_uvrms is an estimate from .noise with the clocked tuning loop at rest.
@@ -237,6 +280,83 @@ noise_uvrms is an estimate from .noise with the clocked tuning loop at rest.
 The AC and noise analyses need an operating point, in which the SC resistor is at rest and vcm
 sits a few millivolts from its value in the lock. The ladder's Gm follows vc - vcm, so these
 benches move vc by the same amount before the small-signal run.
+
+## The Verilog-A model
+
+model/zamtune.va writes the ladder as its three node equations, with every gm cell a
+transconductance with a third-order term, an excess phase and an output conductance, and the
+tuning loop as an integrator on vc that runs while en and released are high. In power-down a
+current on vc stands for the hold's droop. The model uses no event, timer or delay functions,
+since OpenVAF models must be continuous in time, so the 4 MHz sampling and the chopper are not
+in it.
+
+The model bench takes every parameter at run time, from the same corner's models and the
+extracted gm cell, so the model follows the gm cell and the ladder netlist as they change. It
+fits Gm against vc around the vc that gives 12.5 uS (vc_nominal), reads Gm·Rout, the cell's
+capacitances and its phase at 1 MHz, and simulates every capacitor of the ladder subcircuit as
+it stands. It then runs the model and the transistor ladder in one AC analysis at vc_nominal, so
+no lock is needed, and prints f3db_error_pct for the model_agreement row. One corner takes under
+10 s. Its hold figure comes from 1 ms of the tuning loop and bias_gen in power-down, which
+takes about a second.
+
+The planted fault ladder_cl_oversized draws one half of CL at the size of a node 1 half. The
+model reads the larger capacitor too, so model_agreement still holds, and the f3db row fails
+(0.890, 0.925 and 0.873 MHz at tt, ss_hot and ff_cold in the ac bench on a patched copy, with
+the extracted gm cell). doc/model.rst has the parameters at every
+corner, the hold against the hold bench and the model's HD3 against amplitude, whose figures
+hold at tt only.
+
+## The sequencer in the stock flow
+
+`make flow` runs flow/run_flow.py, which takes rtl/wake_sequencer.sv through
+OpenROAD-flow-scripts on the ihp-sg13g2 platform, from synthesis to detailed routing, the final
+report and the platform's KLayout deck. The flow bench runs the same script. Its work folder is
+build/flow_orfs, emptied at every run, and flow/config.mk gives the flow the project's RTL,
+constraints and Liberty files, so nothing is written under $FLOW_HOME. OpenROAD runs on two
+threads.
+
+The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+of sg13g2_stdcell from the PDK, with a hold margin of 0.1 ns. The port delays are counted from
+the mean clock arrival at the registers, which is known only once the clock tree is built, so
+the repair after clock tree synthesis is done by flow/post_cts.tcl, which reads the
+constraints again first. The routing tracks are laid on the cells' grid (0.48 um across,
+0.42 um up), the clock tree's clusters hold at most eight registers to respect the fanout limit
+of 8, and the filler has no decap cells.
+
+flow/constraint.sdc clocks clk at 250 ns. en, en_fast and wake_count are asynchronous to clk.
+Each may arrive up to half a period after the clock edge, and setup and recovery are timed
+against that bound. Their hold and removal checks are cut, because no arrival time can hold
+them and none is needed. en reaches only the two-flop synchroniser, the gates of bias_en and
+ready, and the counter's clocked clear, which repeats on every edge while en is low. en_fast
+rises when every register but the synchroniser's first stage already has its clear value on D.
+wake_count changes only in power-down. The outputs drive the hold switches and bias_gen
+through RC delays of their own, and get a fifth of the period.
+
+| Figure | How it is found |
+|---|---|
+| violations | the detailed router's report, the antenna check after routing, the slew, capacitance, fanout, setup and hold counts of the final report, and the platform's KLayout deck |
+| slack_slow_ns, slack_fast_ns | worst setup, recovery or hold slack in OpenSTA on the routed design with its extracted parasitics, one Liberty corner loaded at a time, with derates of 0.95 (early) and 1.05 (late) on cells and nets |
+
+On a bare block the KLayout deck flags only its density rules (Activ, GatPoly, Metal1 to
+Metal5, TopMetal1 and TopMetal2), which are judged on the chip after its fill. The script prints
+them and leaves them out of the count. The platform's extraction rules have a single corner, so
+both corners read the same parasitics. A missing or unreadable report, a driven net without
+parasitics or an unconstrained endpoint stops the script with an error.
+
+`signoff sim signoff/zamtune.toml flow` gives the figures below, from the routed layout of
+kit cells at their Liberty corners (neither a SPICE corner nor the gm cell takes part).
+
+| Figure | Value | Worst path |
+|---|---|---|
+| violations | 0 | |
+| slack_slow_ns | 0.389 | hold of ready_state (setup 74.2 ns, en to ready) |
+| slack_fast_ns | 0.136 | hold of ready_state (setup 74.6 ns, en to ready) |
+
+After `make flow`, `make flow-netlist` runs the reset test and the self-checking bench on the
+routed netlist, with each cell taken from its Liberty function, and gives x_outputs 0 and
+failures 0. The routed sequencer has 11 flip-flops and 99 other cells, among them three
+clock buffers and the clock tree's dummy load. The signoff run above took 56 s of wall time
+and 65 s of CPU time.
 
 ## Ports
 
@@ -250,4 +370,4 @@ benches move vc by the same amount before the small-signal run.
 | clk | input | 4 MHz clock; it must run from enable, and should run for one period after en falls so that the hold is taken at its fixed phase (without a clock edge the hold is forced about 0.55 us after en falls) |
 | en | input | 1 active, 0 power-down; low at power-on |
 | wc0 to wc5 | input | wake_count, clock cycles from enable to the hold release (8 at least) |
-| ready | output | high once the hold is released and the loop runs |
+| ready | output | high once the hold is released and the loop runs, low at once when en falls |

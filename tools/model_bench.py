@@ -4,14 +4,14 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, ac_figures, complex_column, column, read_table  # noqa: E402
+from ngspice_run import BenchError, echoed, include_lines  # noqa: E402
+from ngspice_run import run_deck as run_any_deck, write_spiceinit as write_any_spiceinit  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = os.path.join(ROOT, "build", "model", "zamtune.osdi")
@@ -24,62 +24,21 @@ HOLD_TIME = 1e-3
 CINT = 20e-12
 
 
-class BenchError(Exception):
-    pass
-
-
 # ngspice runs
 
 def write_spiceinit(directory):
-    """ngspice reads .spiceinit from its working folder, with the kit's models and the model's own."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    kit = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
-        lines.append(f"osdi {os.path.join(kit, name + '.osdi')}")
+    """The kit's models and the compiled model, which make model builds."""
     if not os.path.isfile(OSDI):
         raise BenchError(f"{OSDI} is missing (make model)")
-    lines.append(f"osdi {OSDI}")
-    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    write_any_spiceinit(directory, extra_osdi=(OSDI,))
 
 
 def run_deck(directory, name, text):
-    deck = os.path.join(directory, name + ".sp")
-    log = os.path.join(directory, name + ".log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    print(f"model: running {name}.sp", flush=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        output = handle.read()
-    if result.returncode != 0:
-        raise BenchError(f"{name}.sp: ngspice exited with {result.returncode} (see {log})")
-    for line in output.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
-            raise BenchError(f"{name}.sp: {line.strip()} (see {log})")
-    return output
-
-
-def echoed(output, name):
-    """A value that a deck echoed as 'name = value'."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
-    if not found:
-        raise BenchError(f"no value of {name} in the log")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {found[-1]}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} is not finite")
-    return value
+    return run_any_deck(directory, name, text, "model")
 
 
 def header(environment):
-    return (f".include {environment['header']}\n"
-            f".include {environment['netlist']}\n")
+    return include_lines(environment)
 
 
 BIASES = """\

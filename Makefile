@@ -14,7 +14,7 @@ OUT := build/rtl
 # Verilog-A model
 MODEL_OSDI := build/model/zamtune.osdi
 
-.PHONY: model model-hd3 model-duty all cosim synth logic flow flow-netlist gds extracted layout rules setup pytest main hold-phases crossings lock-fit lock-check wake-fit signoff test clean
+.PHONY: model model-hd3 model-duty all cosim synth logic flow flow-netlist gds extracted layout rules setup pytest main hold-phases crossings lock-fit tuned-fit lock-check wake-count8 wake-fit signoff test clean
 
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
@@ -55,6 +55,17 @@ lock-fit: setup all
 	signoff sim signoff/zamtune.toml acquire --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2
 	$(PYTHON) tools/lock_fit.py build/signoff/zamtune.sim.acquire/spec/acquire --out benches/lock_start.inc
 
+# Fit the lock start of the ac, noise and hd3 benches to their own lock runs at the five corners
+# Their lock deck (benches/lock.sp) starts from benches/tuned_start.inc and locks until settled, so
+# the start sets how many steps the lock takes, not where it settles. Run it, and commit the include,
+# whenever the tuning loop or the biases change. A row missed in a run makes signoff sim exit 1,
+# and the fit still reads every run, so that status is ignored.
+tuned-fit: setup all
+	-signoff sim signoff/zamtune.toml ac --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2 \
+	  --out build/signoff/tuned_fit
+	$(PYTHON) tools/lock_fit.py build/signoff/tuned_fit/spec/ac --log command.log --quadratic \
+	  --target tuned-fit --runs-name "ac bench's lock runs" --out benches/tuned_start.inc
+
 # Lock the ac bench from 100 mV above and below the fitted start, at tt and ss_cold
 # f3db must stay within 0.2 % of its value from the fitted start. A row missed in a run makes
 # signoff sim exit 1, and the check below still judges every run, so that status is ignored.
@@ -70,6 +81,13 @@ wake-fit: setup all
 	signoff sim signoff/zamtune.toml hold --corner tt,ss_hot,ff_hot --samples 0 -j 2 --at temp=105 \
 	  --out build/signoff/wake_fit
 	$(PYTHON) tools/wake_fit.py build/signoff/wake_fit/spec/hold --out benches/wake_start.inc
+
+# Run the wake bench at wake_count 8 at the three corners that reach 105 C
+# CI runs it at tt alone; the results of this target are recorded in doc/wake_count8.rst. A row
+# missed in a run makes signoff sim exit 1, and every run is still printed, so that status is ignored.
+wake-count8: setup all
+	-signoff sim signoff/zamtune.toml wake --corner tt,ss_hot,ff_hot --samples 0 -j 3 --at temp=105 \
+	  --at wake_count=8 --out build/signoff/wake_count8
 
 # Compile the Verilog-A model with OpenVAF
 # The file is written under another name and moved, because the model bench builds it at

@@ -16,14 +16,17 @@ cladvbc vbc 0 2.4p
 
 * Lock start
 * Cint starts with the charge that the loop settles to at this supply and temperature, from the fit
-* in lock_start.inc, moved by lock_offset. The reference string starts with the voltages that it
-* settles to under the switched load. vcm is given as well. bias_gen is self-biased through vcm,
-* and at -40 C Newton finds no operating point between its two states unless vcm is given.
-* vc is left to follow vc_int through the ripple filter. With both ends of the filter given,
-* the operating point failed at ss, 1.08 V, -40 C with best-case passives.
-.include benches/lock_start.inc
+* in tuned_start.inc (make tuned-fit), moved by lock_offset. x starts at its settled mean, the locked
+* vc less that charge, which lies about 1.5 mV under vcm by the integrator's offset. With x at vcm,
+* vc started 1.5 mV high, and its recovery through the ripple filter drew the lock 0.2 to 0.4 % off
+* in its second step (ac at the five corners from a start fitted to their own locks). The reference
+* string starts with the voltages that it settles to under the switched load. vcm is given as well.
+* bias_gen is self-biased through vcm, and at -40 C Newton finds no operating point between its two
+* states unless vcm is given. vc is left to follow vc_int through the ripple filter. With both ends
+* of the filter given, the operating point failed at ss, 1.08 V, -40 C with best-case passives.
+.include benches/tuned_start.inc
 .param lock_offset=0
-.ic v(xtune.x)={lock_vcm} v(vc_int)={lock_vcm+lock_lift+lock_offset}
+.ic v(xtune.x)={lock_vc-lock_lift} v(vc_int)={lock_vc+lock_offset}
 + v(vcm)={lock_vcm} v(xbias.vladder)={lock_vcm+lock_centre}
 + v(vsp)={lock_vcm+lock_centre+lock_top} v(xbias.sp1)={lock_vcm+lock_centre+0.75*lock_top}
 + v(xbias.sp2)={lock_vcm+lock_centre+0.5*lock_top} v(vdp)={lock_vcm+lock_centre+0.25*lock_top}

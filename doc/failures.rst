@@ -869,6 +869,30 @@ Supply current deck stopped at the clocked hold
    into the nand gates that order them, as before the change. The same deck ran through at
    trtol 1 (912 s) and at reltol 1e-4 (1393 s), and now runs at trtol 1.
 
+CI over its budget
+   The CI job of cf9d5e1 took 57.8 min on 8 cores and 318.9 CPU minutes, against 30 min and
+   200. The ac, noise and hd3 decks carried the idle ladder through their locks, and a deck that
+   carried it took 100 s for the first 4.5 us of the lock at tt against 31 s without it (one
+   thread, extracted gm cell). The three benches now lock the tuning loop alone
+   (benches/lock.sp) and run the ladder after it at the locked vc (tools/tuned_bench.py), and
+   share each lock through build/lock_cache. wake_count 8 runs at tt alone in CI, and at the
+   three hot corners in ``make wake-count8``.
+
+Trapezoidal integration moved the lock
+   Trapezoidal integration ran the ac bench's lock about 1.5 times as fast as gear, but the
+   settled vc moved: 0.81753 against 0.81674 V at tt and 0.82941 against 0.82803 V at ff_hot,
+   0.4 and 0.6 % of f3db. Against runs at reltol 1e-4 of the same lock at tt (gear 0.81683 V,
+   trapezoidal 0.81712 V), gear at 1e-3 lay within 0.1 mV and trapezoidal 0.4 mV off, so the
+   lock stays on gear.
+
+Lock start with x at vcm
+   Started from a fit to its own settled locks, the lock deck still drifted 0.17 to 0.44 % of
+   corner in its second step. x had been started at vcm, 1.5 mV above its settled mean (the
+   integrator's offset), so vc, which the operating point puts at vc_int, started 1.5 mV high
+   and came back through the ripple filter over several microseconds (ss_hot, vc 0.9095 V at
+   the start, 0.9065 V at 5 us, 0.908 V settled). x now starts at the locked vc less the
+   charge. The second step still drifts 0.17 to 0.28 % while the string's switched load settles.
+
 Verilog-A model
 ---------------
 

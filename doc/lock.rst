@@ -30,28 +30,64 @@ cell).
 How each bench locks
 --------------------
 
-The ac and noise benches run the tuning loop with the ladder connected and its vc taken from a
-source. Their lock is one transient in steps of one chop period, each from the clock cycle that
-opens it to the same cycle of the next, and it stops after the first step whose drift is below
-0.07 % of corner while the step before it drifted less than 0.3 %, or after fourteen steps. The
-second condition keeps the trough of the overshoot from ending the lock, where the drift passes
-through zero while vc is still about 0.5 mV off. The figure is read at the mean vc of the last
-step. From the fitted start the lock took three to five steps at the five corners.
+The ac, noise and hd3 benches are command benches of one driver, ``tools/tuned_bench.py``. It
+runs two decks at the corner and sample that signoff gives:
 
-main and hd3 contain the sequencer through d_cosim, which does not survive a reset, so they run
-one transient each. They print the change of the mean of vc_int - x between their last two chop
-periods (18 to 22 and 22 to 26 us in both, which run 26 us) in the same scale.
+- ``benches/lock.sp``, the tuning loop and its biases (``benches/tuning_loop.inc``) without the
+  ladder, whose load on vcm, vbn, vbp and vbc it carries as capacitors (13.2, 13.0, 15.3 and
+  2.4 pF, from an ac analysis of the ladder alone at the locked biases at tt). The ladder draws no
+  DC from those nets, so the settled lock does not depend on them. The lock is one transient in
+  steps of one chop period, each from the clock cycle that opens it to the same cycle of the
+  next, and it stops after the first step whose drift is below 0.07 % of corner while the step
+  before it drifted less than 0.3 %, or after fourteen steps. The second condition keeps the
+  trough of the overshoot from ending the lock, where the drift passes through zero while vc is
+  still about 0.5 mV off. The deck then takes the operating point with the SC resistor at rest,
+  which moves vcm, and prints vladder_rest, the mean vc of the last step moved with vcm.
+- the bench's own deck (``benches/ac.sp``, ``noise.sp`` or ``hd3.sp``): the same circuit, first
+  and in the same order, with the ladder after it and the ladder's vc at vladder_rest. ac and
+  noise take their small-signal analysis there; hd3 stops the clock and the chopper low, where
+  the operating point has them, and runs the 100 kHz tone for 20 us, read over 10 to 20 us.
 
-Every tuned bench starts Cint, vcm and the reference string from benches/lock_start.inc, which
-``make lock-fit`` fits to acquire runs at the five corners as a plane in supply and temperature
-with their product. The plane misses the typical corner by 5.6 mV of charge (2.8 % of corner),
-because tt sits at the nominal supply between the slow and fast corners, and the settled ac locks
-at the five corners confirm that only tt is off. A squared supply term would put the start on
-the lock at every corner, but with that start main lost its first operating point at ss_cold
-(see "Operating point lost at a crossing" in the design failures), so the plane stays until
-that is mended. Even from that start the ac bench took four steps at tt, because the first clock
-cycles after the operating point, which leaves the SC resistor at rest, move the loop by about
-0.3 % of corner.
+Under mismatch the kit draws its values instance by instance in netlist order, so the tuning
+loop draws the same values in both decks and the ladder draws its own. Two samples at tt gave vcm
+at rest within 1 uV in both decks (0.627530 and 0.635738 V), while the samples lie 8 mV apart.
+
+A deck that carried the idle ladder through the lock took 100 s for the first 4.5 us at tt, and
+31 s without it (one thread, extracted gm cell). The three benches run the same lock at each
+corner and sample, so the first run of a lock keeps its log in build/lock_cache, keyed by the
+deck and the content of every file that it reads (signoff's header and cells, ip/ and
+benches/*.inc), and the others read it from there.
+
+Before this split, hd3 ran the whole circuit from enable for 26 us and read its tone from 16 to
+26 us with the loop running; in the CI job of cf9d5e1 it gave -64.8, -56.1, -44.3, -48.4 and
+-46.7 dBc at tt, ss_hot, ss_cold, ff_cold and ff_hot. The ladder at the locked vc gave -66.1 dBc
+at tt (``signoff sim signoff/zamtune.toml hd3 --corner tt``). Clock feedthrough lands near 4 MHz
+and its mixing products with the tone lie far from 300 kHz; the whole circuit from enable stays
+in the main bench.
+
+main contains the sequencer through d_cosim, which does not survive a reset, so it runs one
+transient. It prints the change of the mean of vc_int - x between its last two chop periods (18
+to 22 and 22 to 26 us, of a 26 us run) in the same scale.
+
+Starts
+~~~~~~
+
+The lock deck starts Cint, vcm and the reference string from benches/tuned_start.inc, which
+``make tuned-fit`` fits to the lock deck's own settled locks at the five corners, linear in
+temperature and quadratic in supply with their product. Five terms put the start on each of
+the five locks: the corners pair slow transistors with 1.08 V and fast with 1.32 V, so the
+squared supply takes the typical corner off the plane of the other four, which a plane missed
+by 5.4 mV of charge. x starts at its settled mean, the locked vc less the charge, about 1.5 mV
+under vcm by the integrator's offset; from x at vcm, vc started 1.5 mV high, and its recovery
+through the ripple filter drew the second step 0.2 to 0.4 % off. From these starts the lock took
+two steps at ff_hot, four at tt, ss_cold and ff_cold and five at ss_hot: the drift of the second
+step still reaches 0.17 to 0.28 % while the string's switched load and the ripple filter settle.
+
+main starts from benches/lock_start.inc, which ``make lock-fit`` fits to acquire runs at the five
+corners as a plane in supply and temperature with their product. The plane misses the typical
+corner by 5.6 mV of charge (2.8 % of corner). A squared supply term would put main's start on
+the lock at every corner, but with that start main lost its first operating point at ss_cold (see
+"Operating point lost at a crossing" in the design failures), so main keeps the plane.
 
 Start 100 mV off
 ----------------
@@ -169,13 +205,13 @@ A 40 us lock at tt from the same start, in a copy of the bench with one step ten
 long, gave 0.99295 MHz, 0.09 % above the 0.9920 MHz of the settled lock. The noise bench locks
 the same way and gave a residual of 0.062 % at tt after four steps (286.3 uVrms).
 
-main and hd3
-------------
+main
+----
 
-hd3 now runs 26 us, as main does, and reads HD3 from 16 to 26 us. In the CI job of cf9d5e1
-(fitted start, extracted gm cell) main's residual is 0.017, 0.311, 0.006, 0.011 and 0.042 % at
-tt, ss_hot, ss_cold, ff_cold and ff_hot, and hd3's 0.028, 0.318, 0.003, 0.009 and 0.056 %.
-At ss_hot the release at 3.3 us is followed by a ramp of vc_int - x about 6 mV under its lock
-by 7 us, which the loop has not recovered by 26 us. The runs and three attempts that did not
-remove it are in the design failures ("Lock still drifting at ss_hot at the end of main and
-hd3"), and both misses stand in signoff/pending.
+In the CI job of cf9d5e1 (fitted start, extracted gm cell) main's residual is 0.017, 0.311,
+0.006, 0.011 and 0.042 % at tt, ss_hot, ss_cold, ff_cold and ff_hot. At ss_hot the release at
+3.3 us is followed by a ramp of vc_int - x about 6 mV under its lock by 7 us, which the loop has
+not recovered by 26 us. The runs and three attempts that did not remove it are in the design
+failures ("Lock still drifting at ss_hot at the end of main and hd3"), and the miss stands in
+signoff/pending. hd3 shared it while it ran the whole circuit from enable (0.318 % at ss_hot in
+the same job); it now reads its tone at a settled lock.

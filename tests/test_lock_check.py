@@ -12,9 +12,10 @@ import lock_check  # noqa: E402
 def write_run(root, corner, offset, f3db, residual=0.02, runs=2, post=True):
     folder = root / f"{corner}_lock_offset_{offset}"
     folder.mkdir()
-    (folder / "run.log").write_text(f"ac: lock run 0\nlock_runs = {runs}\nlock_residual_pct = {residual}\n")
+    text = f"ac: running lock.sp\nlock_runs = {runs}\nlock_residual_pct = {residual}\n"
     if post:
-        (folder / "post.log").write_text(f"f3db_mhz = {f3db}\nripple_db = 0.5\n")
+        text += f"f3db_mhz = {f3db}\nripple_db = 0.5\n"
+    (folder / "command.log").write_text(text)
 
 
 def test_deviation_is_relative_to_the_fitted_start(tmp_path):

@@ -78,3 +78,28 @@ def test_two_corners_cannot_be_fitted():
     records = [dict(known(1.2, 27), vdd=1.2, celsius=27), dict(known(1.08, 105), vdd=1.08, celsius=105)]
     with pytest.raises(lock_fit.FitError):
         lock_fit.fit(records)
+
+
+def test_quadratic_fit_takes_the_typical_corner_off_the_plane(tmp_path):
+    # The five corners pair slow transistors with 1.08 V and fast with 1.32 V, so a lift that
+    # depends on the process puts tt off the plane of the other four.
+    write_runs(tmp_path)
+    log = tmp_path / "tt" / "run.log"
+    log.write_text(log.read_text().replace(f"lock_lift = {known(1.2, 27)['lift']:.9g}",
+                                           f"lock_lift = {known(1.2, 27)['lift'] - 0.005:.9g}"))
+    plane = tmp_path / "plane.inc"
+    assert lock_fit.main([str(tmp_path), "--out", str(plane)]) == 0
+    quadratic = tmp_path / "quadratic.inc"
+    assert lock_fit.main([str(tmp_path), "--out", str(quadratic), "--quadratic", "--target", "tuned-fit"]) == 0
+    text = quadratic.read_text()
+    assert "make tuned-fit" in text and "quadratic in supply" in text
+    for corner, (supply, celsius) in CORNERS.items():
+        expected = known(supply, celsius)["lift"] - (0.005 if corner == "tt" else 0)
+        assert evaluate(text, supply, celsius)["lock_lift"] == pytest.approx(expected, abs=1e-6)
+    assert abs(evaluate(plane.read_text(), 1.2, 27)["lock_lift"] - (known(1.2, 27)["lift"] - 0.005)) > 1e-3
+
+
+def test_quadratic_fit_needs_five_corners(tmp_path):
+    write_runs(tmp_path)
+    assert lock_fit.main([str(tmp_path), "--out", str(tmp_path / "out.inc"), "--quadratic",
+                          "--corners", "tt,ss_hot,ss_cold,ff_cold"]) == 1

@@ -28,15 +28,25 @@ CONFIG = "signoff/zamtune.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def bench_post(bench):
-    """Return the post command of a bench in the configuration, or None."""
+def bench_key(bench, key):
+    """Return one key of a bench in the configuration, or None."""
     text = Path(CONFIG).read_text()
     for block in text.split("[[bench]]")[1:]:
         name = re.search(r'^name\s*=\s*"([^"]+)"', block, re.M)
         if name and name.group(1) == bench:
-            post = re.search(r'^post\s*=\s*"([^"]+)"', block, re.M)
-            return post.group(1) if post else None
+            found = re.search(rf'^{key}\s*=\s*"([^"]+)"', block, re.M)
+            return found.group(1) if found else None
     raise SystemExit(f"crossings: no bench {bench} in {CONFIG}")
+
+
+def bench_post(bench):
+    """Return the post command of a bench in the configuration, or None."""
+    return bench_key(bench, "post")
+
+
+def bench_command(bench):
+    """Return the command of a command bench in the configuration, or None for a deck."""
+    return bench_key(bench, "command")
 
 
 def rows():
@@ -83,14 +93,15 @@ def write_table(path, entries, command):
     print(f"crossings: table written to {path}", flush=True)
 
 
-def typical_deck(bench):
-    """Have signoff write the bench's deck at tt, and return its folder."""
+def typical_deck(bench, command=None):
+    """Have signoff write the bench's deck (or, for a command bench, its header) at tt, and
+    return its folder."""
     print(f"crossings: {bench} at tt through signoff sim", flush=True)
     # A row missed at tt makes signoff sim exit 1, and its deck still serves
     status = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0"],
                             stdout=subprocess.DEVNULL).returncode
     run = Path(f"build/signoff/zamtune.sim.{bench}/spec/{bench}/tt")
-    if not (run / "run.sp").is_file():
+    if not (run / ("header.spice" if command else "run.sp")).is_file():
         raise SystemExit(f"crossings: signoff wrote no deck in {run} (exit status {status})")
     if status:
         print(f"crossings: signoff sim {bench} exited with status {status} at tt; "
@@ -143,13 +154,37 @@ def start_only(deck, stop="50n"):
     raise SystemExit("crossings: the deck's control block has no analysis")
 
 
-def run_crossing(bench, source, name, condition, post, start=False):
+def run_command_crossing(command, source, folder, condition):
+    """Run a command bench at one crossing, with signoff's header at tt moved there."""
+    process, vdd, temp, passives = condition
+    (folder / "header.spice").write_text(retarget((source / "header.spice").read_text(), process, vdd, temp, passives))
+    env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_HEADER=str((folder / "header.spice").resolve()),
+               SIGNOFF_NETLIST=str((folder / "cells.spice").resolve()), SIGNOFF_PROCESS=process,
+               SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp), SIGNOFF_CORNER="crossing")
+    with open(folder / "command.log", "w") as log:
+        result = subprocess.run(command, shell=True, env=env, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "command.log").read_text(errors="replace")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if result.returncode:
+        return None, f"the command failed (see {folder / 'command.log'})"
+    return figures, ""
+
+
+def run_crossing(bench, source, name, condition, post, start=False, command=None):
     """Run one crossing and return its figures."""
     process, vdd, temp, passives = condition
     folder = Path(f"build/crossings/{bench}{'_start' if start else ''}/{name}")
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(source, folder)
+    if command:
+        if start:
+            return None, "--start runs decks only, and this bench is a command"
+        return run_command_crossing(command, source, folder, condition)
     spiceinit = source.parents[2] / "spice" / ".spiceinit"
     shutil.copy(spiceinit, folder / ".spiceinit")
     deck = retarget((source / "run.sp").read_text(), process, vdd, temp, passives)
@@ -195,11 +230,12 @@ def main():
     entries = []
     for bench in args.benches:
         post = bench_post(bench)
-        source = Path(args.deck) if args.deck else typical_deck(bench)
-        if not (source / "run.sp").is_file():
+        command = bench_command(bench)
+        source = Path(args.deck) if args.deck else typical_deck(bench, command)
+        if not (source / ("header.spice" if command else "run.sp")).is_file():
             raise SystemExit(f"crossings: no deck in {source}")
         for name in names:
-            figures, error = run_crossing(bench, source, name, CROSSINGS[name], post, args.start)
+            figures, error = run_crossing(bench, source, name, CROSSINGS[name], post, args.start, command)
             process, vdd, temp, passives = CROSSINGS[name]
             where = f"{bench} {name} ({process}, {vdd} V, {temp} C, {passives})"
             conditions = f"{process}, {vdd} V, {temp} C, {passives}"

@@ -17,9 +17,9 @@ class CheckError(Exception):
 
 
 def read_run(folder):
-    """The figures of one run, from its deck's log and its post script's log."""
+    """The figures of one run, from the log of its command (tools/tuned_bench.py)."""
     found = {}
-    for name in ("run.log", "post.log"):
+    for name in ("command.log",):
         path = os.path.join(folder, name)
         if not os.path.isfile(path):
             raise CheckError(f"{path}: no such file")

@@ -197,7 +197,8 @@ enable.
 | rtl/wake_sequencer.sv | the sequencer |
 | flow/ | the sequencer's configuration, constraints, timing script and run script for the stock OpenROAD flow |
 | tests/rtl/ | the sequencer's reset test and self-checking bench in Icarus |
-| benches/ | one ngspice deck for every row of signoff/zamtune.toml |
+| benches/ | one ngspice deck for every row of signoff/zamtune.toml, and benches/lock.sp with benches/tuning_loop.inc, the lock that the ac, noise and hd3 benches share |
+| tools/tuned_bench.py, tools/ngspice_run.py | the ac, noise and hd3 benches: the tuning loop locked until settled, then the ladder at the locked vc; and the ngspice runs that it shares with the model bench |
 | tools/measure.py | tone, HD3 and AC figures from the benches' tables |
 | layout/gm_cell.py, layout/gm_cell.png | the gm cell's layout script and a picture of it (layout/README.md) |
 | tools/merge_fingers.py | merges the extracted gm cell's parallel fingers into one device each |
@@ -233,8 +234,10 @@ and extracts it (build/layout/gm_cell_extracted.spice). Nothing under build/ is 
 | `make flow` | the sequencer through the stock OpenROAD flow, printing its violations and slack |
 | `make flow-netlist` | the sequencer's reset test and self-checking bench on the netlist that `make flow` routed |
 | `make hold-phases` | the hold bench at eight en-fall phases, at tt, ss_hot and ff_hot (doc/hold_phases.rst) |
-| `make lock-fit` | acquire runs at the five corners, and the lock start of the ac, noise, main and hd3 benches (benches/lock_start.inc) |
+| `make lock-fit` | acquire runs at the five corners, and the lock start of the main bench (benches/lock_start.inc) |
+| `make tuned-fit` | ac runs at the five corners, and the lock start of the ac, noise and hd3 benches' lock (benches/tuned_start.inc) |
 | `make lock-check` | the ac bench from starts 100 mV above and below the fitted one, at tt and ss_cold (doc/lock.rst) |
+| `make wake-count8` | the wake bench at wake_count 8 at tt, ss_hot and ff_hot and 105 C, which CI runs at tt alone (doc/wake_count8.rst) |
 | `make wake-fit` | hold runs at tt, ss_hot and ff_hot, and the preset lock of the hold and wake benches (benches/wake_start.inc) |
 | `make model` | compiles the Verilog-A model with OpenVAF (build/model/zamtune.osdi) |
 | `make model-hd3` | the model bench at the five corners, then HD3 of the model at 50 to 400 mVpp, 100 and 300 kHz (doc/model.rst) |
@@ -243,10 +246,12 @@ and extracts it (build/layout/gm_cell_extracted.spice). Nothing under build/ is 
 ## Benches
 
 Every bench is a plain ngspice deck in benches/, run by `signoff run` at the corners that its
-rows name. The gm cell is simulated as its extracted layout wherever it appears (the eight
+rows name. ac, noise and hd3 are command benches of tools/tuned_bench.py, which runs the lock
+deck benches/lock.sp and then the bench's own deck at the same corner and sample (doc/lock.rst);
+signoff gives them the gm cell's extracted netlist, and the other blocks are read from ip/. The gm cell is simulated as its extracted layout wherever it appears (the eight
 ladder units and the replica); every other block is its schematic with the kit's models and
 estimated wire loads. Inputs are fed through 1 kOhm per side, the clock has 2 ns edges, and
-the outputs carry 200 fF per side. The whole-circuit benches (main, hd3, wake, idd) run every
+the outputs carry 200 fF per side. The whole-circuit benches (main, wake, idd) run every
 block as transistors with nothing on vc. The sequencer runs as its RTL through d_cosim, except
 in idd, where it is the synthesised netlist of kit cells. The transients run with gear at
 reltol 1e-3, except the short benches, which run at 1e-4. The decks with the sequencer hold the
@@ -256,12 +261,12 @@ would otherwise stop the run.
 | Bench | What it runs | Figures |
 |---|---|---|
 | main | whole circuit from enable, with Cint charged to its fitted lock, tones of 80, 60 and 60 mVpp at 200 kHz, 1 MHz and 3.2 MHz (200 mVpp in sum), measured over 16 to 26 us | pass_db, reject_db, corner_db, ready_us, chop_toggles |
-| hd3 | whole circuit from enable, with Cint charged to its fitted lock, 200 mVpp at 100 kHz, one period from 16 to 26 us | hd3_dbc |
-| wake | whole circuit locked for about 8 us from a preset lock, 1 ms of power-down at 105 C with the clock stopped, then enable with 500 kHz and 1 MHz tones, at wake_count 63 and 8 | wake_error_db, corner_error_pct, vc_step_mv |
+| hd3 | the ac bench's lock (below), then the ladder at the locked vc with the clock stopped, 200 mVpp at 100 kHz, one period from 10 to 20 us | hd3_dbc, lock_residual_pct |
+| wake | whole circuit locked for about 8 us from a preset lock, 1 ms of power-down at 105 C with the clock stopped, then enable with 500 kHz and 1 MHz tones, at wake_count 63 (and 8 at tt; `make wake-count8` for the other hot corners) | wake_error_db, corner_error_pct, vc_step_mv |
 | hold | tuning loop alone with the ladder's load on vc, locked for about 8 us from a preset lock, 1 ms of power-down at 105 C, enable | held state at each event, droop_mv |
 | idd | whole circuit with the synthesised sequencer, active, power-down with the clock running, then power-down with the clock stopped 50 ns after en falls | active_ua, powerdown_ua, powerdown_stopped_ua, ready_low_ns |
-| ac | tuning loop locked for 8 us from the fitted lock start, then AC of the ladder at the vc found | f3db_mhz, ripple_db, stopband_db |
-| noise | the same lock for 6 us, then .noise of the ladder from 1 kHz to 10 MHz | noise_uvrms |
+| ac | tuning loop alone locked until settled (benches/lock.sp, in steps of one chop period), then AC of the ladder at the vc found | f3db_mhz, ripple_db, stopband_db, lock_residual_pct |
+| noise | the same lock, then .noise of the ladder from 1 kHz to 10 MHz | noise_uvrms, lock_residual_pct |
 | acquire | tuning loop from an empty hold for 88 us | vc_error_pct |
 | cmfb | common-mode loop gain of the units on n1, nl and n3, two AC runs | pm_deg |
 | integrator | Miller integrator loop gain at both ends of the vc range | pm_deg |

@@ -874,9 +874,8 @@ CI over its budget
    200. The ac, noise and hd3 decks carried the idle ladder through their locks, and a deck that
    carried it took 100 s for the first 4.5 us of the lock at tt against 31 s without it (one
    thread, extracted gm cell). The three benches now lock the tuning loop alone
-   (benches/lock.sp) and run the ladder after it at the locked vc (tools/tuned_bench.py), and
-   share each lock through build/lock_cache. wake_count 8 runs at tt alone in CI, and at the
-   three hot corners in ``make wake-count8``.
+   (benches/lock.sp) and run the ladder after it at the locked vc (tools/tuned_bench.py).
+   wake_count 8 runs at tt alone in CI, and at the three hot corners in ``make wake-count8``.
 
 Trapezoidal integration moved the lock
    Trapezoidal integration ran the ac bench's lock about 1.5 times as fast as gear, but the

@@ -48,15 +48,14 @@ runs two decks at the corner and sample that signoff gives:
   noise take their small-signal analysis there; hd3 stops the clock and the chopper low, where
   the operating point has them, and runs the 100 kHz tone for 20 us, read over 10 to 20 us.
 
-Under mismatch the kit draws its values instance by instance in netlist order, so the tuning
-loop draws the same values in both decks and the ladder draws its own. Two samples at tt gave vcm
-at rest within 1 uV in both decks (0.627530 and 0.635738 V), while the samples lie 8 mV apart.
+Under mismatch the kit draws one value per device in netlist order from the run's seed. The
+bench's deck holds the whole netlist of the sample, the tuning loop followed by the ladder, as one
+deck that locked and measured in the same run would; the lock deck is its first part, so its
+devices draw the same values there. Two samples at tt confirmed it: vcm at rest agreed within
+1 uV between the two decks (0.627530 and 0.635738 V), while the two samples lie 8 mV apart.
 
 A deck that carried the idle ladder through the lock took 100 s for the first 4.5 us at tt, and
-31 s without it (one thread, extracted gm cell). The three benches run the same lock at each
-corner and sample, so the first run of a lock keeps its log in build/lock_cache, keyed by the
-deck and the content of every file that it reads (signoff's header and cells, ip/ and
-benches/*.inc), and the others read it from there.
+31 s without it (one thread, extracted gm cell). Each of the three benches runs its own lock.
 
 Before this split, hd3 ran the whole circuit from enable for 26 us and read its tone from 16 to
 26 us with the loop running; in the CI job of cf9d5e1 it gave -64.8, -56.1, -44.3, -48.4 and

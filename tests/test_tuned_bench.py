@@ -32,21 +32,3 @@ def test_the_ladder_decks_take_vladder_ahead(tmp_path):
         text = tuned_bench.deck_text(deck, env, {"vdd", "vladder"}, ".param vladder=0.8123456\n")
         assert ".param vladder=0.8123456\n" in text, bench
         assert "vladder vladder 0 dc {vladder}" in text, bench
-
-
-def test_lock_key_follows_the_cells_and_the_header(tmp_path):
-    env = environment(tmp_path, "* tt\n.param vdd=1.2\n")
-    text = f"lock\n.include {env['header']}\n.include {env['netlist']}\n"
-    first = tuned_bench.lock_key(text, env)
-    # The same inputs in another run folder give the same key
-    other = tmp_path / "other"
-    other.mkdir()
-    moved = environment(other, "* tt\n.param vdd=1.2\n")
-    assert tuned_bench.lock_key(text.replace(str(tmp_path / "header.spice"), moved["header"])
-                                .replace(str(tmp_path / "cells.spice"), moved["netlist"]), moved) == first
-    # Another seed or another cell netlist gives another key
-    (tmp_path / "header.spice").write_text("* tt sample 2\n.option seed=2\n.param vdd=1.2\n")
-    assert tuned_bench.lock_key(text, env) != first
-    (tmp_path / "header.spice").write_text("* tt\n.param vdd=1.2\n")
-    (tmp_path / "cells.spice").write_text(".subckt gm_cell a b c\n.ends gm_cell\n")
-    assert tuned_bench.lock_key(text, env) != first

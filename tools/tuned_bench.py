@@ -9,12 +9,8 @@ it took 100 s for the first 4.5 us of the lock at tt, against 31 s without it (e
 """
 
 import argparse
-import fcntl
-import glob
-import hashlib
 import os
 import re
-import shutil
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -63,45 +59,6 @@ def deck_text(path, environment, given, extra=""):
     return f"{title}\n{include_lines(environment)}{cell_lines()}{extra}" + "\n".join(kept) + "\n"
 
 
-# Locks shared between benches
-# ac, noise and hd3 run the same lock deck at each corner and sample. The first run of a lock writes
-# its log under build/lock_cache, keyed by the deck and the content of every file that it reads
-# from the project and from signoff (header, cells, ip/, benches/*.inc), and a later run with the
-# same key reads that log instead of running the deck again. Runs of one key wait for each other.
-CACHE = os.path.join(ROOT, "build", "lock_cache")
-
-
-def lock_key(text, environment):
-    digest = hashlib.sha256()
-    digest.update(text.replace(environment["header"], "HEADER").replace(environment["netlist"], "NETLIST").encode())
-    sources = [environment["header"], environment["netlist"]]
-    sources += sorted(glob.glob(os.path.join(ROOT, "ip", "*.sp")) + glob.glob(os.path.join(ROOT, "benches", "*.inc")))
-    for path in sources:
-        with open(path, "rb") as handle:
-            digest.update(handle.read())
-    return digest.hexdigest()[:24]
-
-
-def run_lock(directory, text, environment, tag):
-    """The lock deck's log: from the cache when the same lock has run, else from a run here."""
-    os.makedirs(CACHE, exist_ok=True)
-    key = lock_key(text, environment)
-    cached = os.path.join(CACHE, key + ".log")
-    with open(os.path.join(CACHE, key + ".lock"), "w") as guard:
-        fcntl.flock(guard, fcntl.LOCK_EX)
-        if os.path.isfile(cached):
-            with open(os.path.join(directory, "lock.sp"), "w") as handle:
-                handle.write(text)
-            shutil.copyfile(cached, os.path.join(directory, "lock.log"))
-            print(f"{tag}: lock.sp ran before with the same inputs; its log is {cached}", flush=True)
-            with open(cached) as handle:
-                return handle.read()
-        output = run_deck(directory, "lock", text, tag)
-        shutil.copyfile(os.path.join(directory, "lock.log"), cached + ".tmp")
-        os.replace(cached + ".tmp", cached)
-        return output
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(DECKS))
@@ -120,7 +77,7 @@ def main(argv=None):
         given = {name.lower() for name in header_parameters(environment["header"])}
 
         # Lock until settled, without the ladder
-        output = run_lock(directory, deck_text(LOCK_DECK, environment, given), environment, tag)
+        output = run_deck(directory, "lock", deck_text(LOCK_DECK, environment, given), tag)
         lock = {name: echoed(output, name) for name in LOCK_FIGURES}
         for name in LOCK_FIGURES:
             print(f"{name} = {lock[name]:.7g}")

@@ -14,7 +14,7 @@ OUT := build/rtl
 # Verilog-A model
 MODEL_OSDI := build/model/zamtune.osdi
 
-.PHONY: model model-hd3 model-duty all cosim synth logic flow flow-netlist gds extracted layout rules setup pytest main hold-phases crossings lock-fit tuned-fit lock-check wake-count8 wake-fit signoff test clean
+.PHONY: model model-hd3 model-duty all cosim synth logic flow flow-netlist gds extracted layout rules setup pytest main hold-phases crossings lock-fit tuned-fit lock-check wake-count8 mismatch-100 datasheet-plots input-cm wake-fit signoff test clean
 
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
@@ -81,6 +81,30 @@ wake-fit: setup all
 	signoff sim signoff/zamtune.toml hold --corner tt,ss_hot,ff_hot --samples 0 -j 2 --at temp=105 \
 	  --out build/signoff/wake_fit
 	$(PYTHON) tools/wake_fit.py build/signoff/wake_fit/spec/hold --out benches/wake_start.inc
+
+# Run the ac bench over 100 mismatch samples at tt, and print the statistics of f3db and stopband
+# Samples outside a limit make signoff sim exit 1, and the summary still reads every sample, so that
+# status is ignored. The results are recorded in doc/mismatch.rst.
+MISMATCH_JOBS ?= 4
+
+mismatch-100: setup all
+	-signoff sim signoff/zamtune.toml ac --corner tt --samples 100 -j $(MISMATCH_JOBS) --out build/signoff/mismatch_100
+	$(PYTHON) tools/mismatch_summary.py build/signoff/mismatch_100/spec/values.csv --samples 100
+
+# Draw the datasheet's plots into doc/plots
+# They are read from a sign-off run (make test, or signoff run signoff/zamtune.toml), make
+# mismatch-100 and make model-hd3, which must have run first.
+datasheet-plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/datasheet_plots.py
+
+# Run the main bench at tt with the input common mode moved from vcm
+# The passband gain across the input common-mode range is recorded in doc/datasheet.rst. Rows
+# missed away from vcm make signoff sim exit 1, and every run is still printed, so that status
+# is ignored.
+input-cm: setup all
+	-signoff sim signoff/zamtune.toml main --corner tt --samples 0 -j 3 \
+	  --at cm_offset=-0.1,-0.05,-0.02,0.02,0.05,0.1 --out build/signoff/input_cm
 
 # Run the wake bench at wake_count 8 at the three corners that reach 105 C
 # CI runs it at tt alone; the results of this target are recorded in doc/wake_count8.rst. A row

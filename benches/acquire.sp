@@ -82,5 +82,10 @@ echo "lock_top = $&lock_top"
 echo "lock_bottom = $&lock_bottom"
 echo "lock_vdd = $&lock_vdd"
 echo "lock_celsius = $temp"
+
+* Acquisition record for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata acquire.txt v(vc) v(vc_int) v(vcm)
 .endc
 .end

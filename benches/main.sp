@@ -30,10 +30,15 @@ rcount5 count_low wc5 1k
 vtonelow tone_low 0 sin(0 0.04 200k)
 vtonecorner tone_corner tone_low sin(0 0.03 1meg)
 vtonehigh tone tone_corner sin(0 0.03 3.2meg)
-edrivep drivep vcm tone 0 0.5
-edriven driven vcm tone 0 -0.5
+edrivep drivep cmref tone 0 0.5
+edriven driven cmref tone 0 -0.5
 rinp drivep inp 1k
 rinn driven inn 1k
+
+* Input common mode against vcm
+* make input-cm moves it to measure the passband gain across the input common-mode range.
+.param cm_offset=0
+vcmoffset cmref vcm dc {cm_offset}
 
 * Whole circuit
 .include ip/ladder.sp

@@ -79,11 +79,15 @@ def main():
 
         table, data = read_table(os.path.join(arguments.run, "hd3.txt"))
         time = column(table, data, "time")
+        rows = ["amplitude_mvpp,frequency_hz,hd3_dbc"]
         for tag, amplitude, frequency in names:
             value = column(table, data, "d" + tag)
             first = abs(tone(time, value, frequency, stop, PERIODS * int(round(frequency / min(FREQUENCIES_HZ)))))
             third = abs(tone(time, value, 3 * frequency, stop, 3 * PERIODS * int(round(frequency / min(FREQUENCIES_HZ)))))
             print(f"hd3_{amplitude}mvpp_{frequency / 1e3:.0f}khz_dbc = {decibel(third / first):.2f}")
+            rows.append(f"{amplitude},{frequency:g},{decibel(third / first):.3f}")
+        with open(os.path.join(arguments.run, "hd3_model.csv"), "w") as handle:
+            handle.write("\n".join(rows) + "\n")
     except (MeasureError, OSError, ValueError) as error:
         print(f"model_hd3: {error}", file=sys.stderr)
         return 1

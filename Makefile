@@ -20,6 +20,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 LAYOUT_OUT := build/layout
 GDS := $(LAYOUT_OUT)/gm_cell.gds
+LADDER_GDS := $(LAYOUT_OUT)/ladder.gds
+LADDER_SCHEMATIC := $(LAYOUT_OUT)/ladder_drawn.sp
 EXTRACTED := $(LAYOUT_OUT)/gm_cell_extracted.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -132,7 +134,7 @@ rules: gds
 # Build from source, then the tests and the sign-off
 test: all pytest rules signoff
 
-gds: $(GDS)
+gds: $(GDS) $(LADDER_GDS)
 
 # Draw the gm cell, and render the committed picture
 $(GDS): layout/gm_cell.py ip/gm_cell.sp
@@ -148,9 +150,15 @@ $(EXTRACTED): $(GDS) ip/gm_cell.sp tools/merge_fingers.py
 	@signoff extract signoff/gm_cell.toml gm_cell -D merged=
 	@$(PYTHON) tools/merge_fingers.py build/extracted/gm_cell.spice $@
 
+# Draw the ladder from the drawn gm cell, with the schematic that its LVS matches
+# The schematic is ip/ladder.sp less its estimated loads, which the extraction replaces.
+$(LADDER_GDS) $(LADDER_SCHEMATIC) &: layout/ladder.py layout/gm_cell.py ip/ladder.sp ip/gm_cell.sp $(GDS)
+	@$(PYTHON_EXE) layout/ladder.py --gds $(LADDER_GDS) --schematic $(LADDER_SCHEMATIC)
+
 layout:
 	@mkdir -p $(LAYOUT_OUT)
 	@$(PYTHON_EXE) layout/gm_cell.py --gds $(GDS) --png layout/gm_cell.png
+	@$(PYTHON_EXE) layout/ladder.py --gds $(LADDER_GDS) --schematic $(LADDER_SCHEMATIC) --png layout/ladder.png
 
 cosim: $(OUT)/wake_sequencer.vvp
 

@@ -1,4 +1,4 @@
-# gm cell layout
+# Layout
 
 The gm cell is drawn by `gm_cell.py` from the kit's PCells in the SG13_dev library. The script reads the device list and sizes from `ip/gm_cell.sp`, so a change of size there is drawn on the next build. The floorplan itself is fixed in the script and is mirrored about the vertical axis of the cell, with every device of the p half facing its twin of the n half.
 
@@ -33,3 +33,39 @@ Magic extracts every finger as a device of its own, which made the cmfb bench (e
 The multi-finger devices are drawn as one PCell each, with the fingers joined by a poly bar on the side away from the channel and a gate contact beyond the outer end of the bar. The triode stack is a row of single-finger PCells that share their diffusion, so its inner nodes need no metal.
 
 The rule measure `tools/rules.py` runs on any GDS. It reports LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2, and it exits non-zero on any violation and on a missing or unreadable file. It does not replace the kit's DRC deck, which signoff runs.
+
+## Ladder core
+
+The ladder core is drawn by `ladder.py` from eight instances of the drawn gm cell, which it reads from `build/layout/gm_cell.gds`, and from the MIM capacitors of `ip/ladder.sp`, whose sizes it reads on every build. The layout is mirrored about the gm cells' own axis. Every net of one polarity on the left faces its twin of the other polarity on the right, and the second half of each floating capacitor is the mirror image of the first, so both sides of a node carry one bottom plate.
+
+### Floorplan
+
+The gm cells are stacked 3 um apart in one orientation, from `xgina` at the bottom through `xginb`, `xgr1` and `xgy1` to `xgy4`, with `xgr3` at the top. On each side of the stack lies a field of vertical Metal2 buses. The signal buses run next to the cells (`inp`, `n1p`, `n1n`, `nlp`, `nln`, `outp` and `outn` on the left, and their mirror images on the right), followed by `vc`, `vcm`, `vbn`, `vbp` and `vbc`, with `vdd` and `vss` outermost at 2 um. Every gm cell's port tracks are extended on Metal3 out to the buses. `inp` and `outp` go to the left, `inn` and `outn` to the right, and the supplies and biases to both sides.
+
+Two rows of capacitors sit above the stack, with a channel of Metal3 tracks between them, one track for each ladder node and one for `vss`. The lower row holds C1 and C3 facing up. The upper row holds CL, the C2 pairs and the common-mode capacitors facing down. Terminals of the lower row reach the channel by Metal4 straps, and those of the upper row by Metal2 straps, so the two kinds of strap never meet. Each track runs the full width and joins the left and right buses of its node, and this is the only place where the two sides of a ladder node meet. The ports are labelled as text on Metal2 (datatype 25) at the lower end of their buses, all on the left except `inn`.
+
+The drawn ladder is 302.9 x 462.5 um. Capacitor sides are rounded to the 5 nm drawing grid. A pair whose halves differ in `ip/ladder.sp` is still drawn, each half at its own size, and the script says that the row is no longer symmetric.
+
+![ladder](ladder.png)
+
+### Schematic for LVS
+
+LVS refuses the kit's `cparasitic`, which `ip/ladder.sp` uses for its estimated bottom-plate and wire loads. `ladder.py` therefore also writes `build/layout/ladder_drawn.sp`, the ladder subcircuit without those loads, and `signoff/ladder.toml` matches the layout against it and `ip/gm_cell.sp`. The extraction carries the real loads in their place.
+
+### Building and sign-off
+
+| Command | Result |
+|---|---|
+| `make gds` (also part of `make all`) | `build/layout/ladder.gds` and `build/layout/ladder_drawn.sp`, after the gm cell's GDS |
+| `make layout` | the GDS and `layout/ladder.png`, which is committed |
+| `make rules` | the rule measure, which covers the ladder's GDS as well |
+| `signoff run signoff/ladder.toml` | DRC, LVS, extraction and the rows of the `ladder` bench on the extracted ladder |
+
+The `ladder` bench (`benches/ladder.sp`) holds vc at 0.82 V and vcm at 0.6375 V, takes vbn, vbp and vbc from diode references fed as in bias_gen, so that the units keep their currents at every corner, and drives the ladder through 1 kOhm per side into 200 fF per output. It prints the DC gain from a transfer-function analysis, and `tools/measure.py ac` reads f3db, ripple and stopband from its AC run.
+
+| Row | Limit | Corners | Values |
+|---|---|---|---|
+| `ladder_dc_gain` | -0.5 to 0.5 dB | all five | tt -0.018, ss_hot 0.003, ss_cold 0.224, ff_cold -0.111, ff_hot -0.351 |
+| `ladder_f3db` | 0.9 to 1.1 MHz | tt | 0.998 |
+
+f3db is judged at tt alone, because no tuning loop moves vc at the other corners. There, the same bench gives 0.73 to 1.35 MHz. At tt the ripple is 0.48 dB and the stopband 40.0 dB. In the same bench, `ip/ladder.sp` with its estimated loads and the extracted gm cell gives 1.004 MHz, so the extracted loads of the drawn ladder are slightly larger than the estimates. The DC gain follows the output common mode of the inner units, which sits a few millivolts off vcm (+7 mV at ss_cold and -4 mV at ff_hot in this bench) while `xgina` and `xginb` see vcm itself. It also falls with Gm·Rout, which is lowest at ff_hot.

@@ -201,6 +201,7 @@ enable.
 | tools/tuned_bench.py, tools/ngspice_run.py | the ac, noise and hd3 benches: the tuning loop locked until settled, then the ladder at the locked vc; and the ngspice runs that it shares with the model bench |
 | tools/measure.py | tone, HD3 and AC figures from the benches' tables |
 | layout/gm_cell.py, layout/gm_cell.png | the gm cell's layout script and a picture of it (layout/README.md) |
+| layout/ladder.py, layout/ladder.png | the ladder core's layout script, which also writes the schematic that its LVS matches, and a picture of it (layout/README.md) |
 | tools/merge_fingers.py | merges the extracted gm cell's parallel fingers into one device each |
 | tools/rules.py | the project's own measure of LU.b and the wide-metal spacing rules on a GDS |
 | tools/crossings.py | runs a bench at the crossings of the supply, temperature and passive ranges |
@@ -211,7 +212,7 @@ enable.
 | tools/model_bench.py | the model bench: the gm cell, the ladder's capacitors and the hold in power-down, then the model against the transistor ladder |
 | tools/model_hd3.py | HD3 of the model against amplitude, from a model bench run's parameters |
 | tools/model_duty.py | the model through 100 duty cycles, from a model bench run's parameters |
-| signoff/zamtune.toml, signoff/gm_cell.toml | the whole IP's configuration, and the drawn gm cell's (DRC, LVS, extraction) |
+| signoff/zamtune.toml, signoff/gm_cell.toml, signoff/ladder.toml | the whole IP's configuration, and those of the drawn gm cell and ladder core (DRC, LVS, extraction) |
 | signoff/zamtune.limits.toml, signoff/pending | the locked limits and the list of what is still open |
 | doc/design_review.rst, doc/failures.rst | review findings and design failures |
 | doc/crossings.rst, doc/hold_phases.rst | the crossings runs and the hold phase sweep |
@@ -221,14 +222,15 @@ enable.
 `make` builds the sequencer for d_cosim (build/rtl/wake_sequencer.vvp), synthesises it with
 Yosys onto the kit's cells as a SPICE subcircuit (build/rtl/wake_sequencer.sp), which the idd
 bench uses so that the logic's current is counted, draws the gm cell (build/layout/gm_cell.gds)
-and extracts it (build/layout/gm_cell_extracted.spice). Nothing under build/ is committed.
+and extracts it (build/layout/gm_cell_extracted.spice), and draws the ladder core from it
+(build/layout/ladder.gds). Nothing under build/ is committed.
 
 | Target | What it does |
 |---|---|
 | `make test` | builds everything, runs the Python tests, the rule measure on every GDS and signoff run on each configuration (the CI job) |
 | `make main` | the whole circuit at tt |
 | `make rules` | LU.b and wide-metal spacing on every drawn GDS |
-| `make layout` | the gm cell's GDS and its picture |
+| `make layout` | the GDS and the picture of the gm cell and of the ladder core |
 | `make crossings` | the block benches and the ac bench at the eight crossings (doc/crossings.rst) |
 | `make logic` | the sequencer's reset test and self-checking bench in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, printing its violations and slack |
@@ -275,6 +277,7 @@ would otherwise stop the run.
 | bias_startup | bias_gen from vcm = 0, with one gm cell's tail and load | startup_us, tail and load currents |
 | gm | one gm cell against vc, and its HD3 from a DC sweep | gm_rout, gm_vcm_us, vc_nominal |
 | replica | replica with a shorted input and x held at vcm | ix_na |
+| ladder | the drawn ladder core alone (signoff/ladder.toml), vc held at 0.82 V, DC transfer and AC | dc_gain_db, f3db_mhz, ripple_db, stopband_db |
 | logic | the sequencer's RTL in Icarus: a reset test from unknown registers, and a self-checking bench over five wake counts and both kinds of power-down | x_outputs, failures |
 | flow | the sequencer placed and routed by the stock OpenROAD flow, then timed in OpenSTA at the slow and fast Liberty corners | violations, slack_slow_ns, slack_fast_ns |
 | model | one gm cell against vc and its input, the ladder's capacitors, the tuning loop in power-down for 1 ms, then AC of the Verilog-A model and the transistor ladder side by side at vc_nominal | the model's parameters, droop_mv, f3db and ripple of both ladders, f3db_error_pct |

@@ -21,7 +21,7 @@ PYTHON_EXE ?= $(PYTHON)
 LAYOUT_OUT := build/layout
 GDS := $(LAYOUT_OUT)/gm_cell.gds
 LADDER_GDS := $(LAYOUT_OUT)/ladder.gds
-LADDER_SCHEMATIC := $(LAYOUT_OUT)/ladder_drawn.sp
+LADDER_EXTRACTED := $(LAYOUT_OUT)/ladder_extracted.spice
 EXTRACTED := $(LAYOUT_OUT)/gm_cell_extracted.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -168,21 +168,26 @@ $(GDS): layout/gm_cell.py ip/gm_cell.sp
 # Extract the gm cell and merge its parallel fingers
 # Magic gives every finger a device of its own, which made the cmfb bench run 2.6 times as long. The merged netlist
 # is the one that signoff checks against the schematic and simulates.
-extracted: $(EXTRACTED)
+extracted: $(EXTRACTED) $(LADDER_EXTRACTED)
 
 $(EXTRACTED): $(GDS) ip/gm_cell.sp tools/merge_fingers.py
 	@signoff extract signoff/gm_cell.toml gm_cell -D merged=
 	@$(PYTHON) tools/merge_fingers.py build/extracted/gm_cell.spice $@
 
-# Draw the ladder from the drawn gm cell, with the schematic that its LVS matches
-# The schematic is ip/ladder.sp less its estimated loads, which the extraction replaces.
-$(LADDER_GDS) $(LADDER_SCHEMATIC) &: layout/ladder.py layout/gm_cell.py ip/ladder.sp ip/gm_cell.sp $(GDS)
-	@$(PYTHON_EXE) layout/ladder.py --gds $(LADDER_GDS) --schematic $(LADDER_SCHEMATIC)
+# Draw the ladder from the drawn gm cell
+$(LADDER_GDS): layout/ladder.py layout/gm_cell.py ip/ladder.sp ip/gm_cell.sp $(GDS)
+	@$(PYTHON_EXE) layout/ladder.py --gds $(LADDER_GDS)
+
+# Extract the ladder and merge its parallel fingers, as for the gm cell
+# Its extraction holds its eight gm cells, flat. The whole IP's benches simulate this netlist.
+$(LADDER_EXTRACTED): $(LADDER_GDS) ip/ladder.sp ip/gm_cell.sp tools/merge_fingers.py
+	@signoff extract signoff/ladder.toml ladder
+	@$(PYTHON) tools/merge_fingers.py build/extracted/ladder.spice $@
 
 layout:
 	@mkdir -p $(LAYOUT_OUT)
 	@$(PYTHON_EXE) layout/gm_cell.py --gds $(GDS) --png layout/gm_cell.png
-	@$(PYTHON_EXE) layout/ladder.py --gds $(LADDER_GDS) --schematic $(LADDER_SCHEMATIC) --png layout/ladder.png
+	@$(PYTHON_EXE) layout/ladder.py --gds $(LADDER_GDS) --png layout/ladder.png
 
 cosim: $(OUT)/wake_sequencer.vvp
 

@@ -7,7 +7,7 @@ zamtune ac response at the locked vc
 .include benches/tuning_loop.inc
 
 * Ladder under test, vc held at the value found
-.include ip/ladder.sp
+* The ladder is the drawn one's extraction, among the cells that signoff gives.
 vsig sig 0 dc 0 ac 1
 esigp drvp vcm sig 0 0.5
 esign drvn vcm sig 0 -0.5

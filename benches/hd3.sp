@@ -15,7 +15,7 @@ rinp drivep inp 1k
 rinn driven inn 1k
 
 * Ladder under test, vc held at the value found
-.include ip/ladder.sp
+* The ladder is the drawn one's extraction, among the cells that signoff gives.
 xladder vdd 0 inp inn outp outn vladder vcm vbn vbp vbc ladder
 vladder vladder 0 dc {vladder}
 cloadp outp 0 200f

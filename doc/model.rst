@@ -43,6 +43,12 @@ time, so the 4 MHz sampling, the chopper and the ripple on vc are not in the mod
    * - released
      - high once the hold is released and the loop runs
 
+The model bench builds its transistor ladder from ip/ladder.sp with the gm cell's extraction, and
+reads the model's capacitors from the same subcircuit, so the two ladders share their capacitors.
+ip/ladder.sp carries no bottom-plate or wire loads, which only the drawn ladder's extraction has,
+so both lie above the drawn ladder that every other bench simulates (0.67 % of f3db at tt, ac
+bench at tt with the drawn ladder against the schematic with estimated loads).
+
 Parameters
 ----------
 

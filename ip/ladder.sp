@@ -19,24 +19,19 @@ xgy4 vdd vss outp outn nlp nln vc vcm vbn vbp vbc gm_cell
 * Node 1 capacitor
 * Each floating capacitor is two halves with opposite orientation, so both sides carry one bottom plate.
 * Drawn values are the targets less the parasitics at tt: 83.6 fF per unit output, 2.9 fF per unit input,
-* bottom plates, wires, the common-mode capacitors and, on node 3, the 200 fF per side of the output load
-* (all as floating equivalents).
+* bottom plates (about 10 % of each half), wires, the common-mode capacitors and, on node 3, the 200 fF
+* per side of the output load (all as floating equivalents). The bottom plates and wires come from the
+* drawn ladder's extraction (layout/ladder.py), which every bench simulates.
 xc1a n1p n1n cap_cmim w=31.171u l=31.171u ; 1.462 pF, C1 3.48 pF less 0.56 pF
 xc1b n1n n1p cap_cmim w=31.171u l=31.171u
-xb1a n1n vss cparasitic c=146.2f
-xb1b n1p vss cparasitic c=146.2f
 
 * Inductor node capacitor
 xcla nlp nln cap_cmim w=24.751u l=24.751u ; 0.923 pF, CL 2.32 pF less 0.47 pF
 xclb nln nlp cap_cmim w=24.751u l=24.751u
-xbla nln vss cparasitic c=92.3f
-xblb nlp vss cparasitic c=92.3f
 
 * Node 3 capacitor
 xc3a outp outn cap_cmim w=32.156u l=32.156u ; 1.556 pF, C3 3.48 pF less 0.37 pF
 xc3b outn outp cap_cmim w=32.156u l=32.156u
-xb3a outn vss cparasitic c=155.6f
-xb3b outp vss cparasitic c=155.6f
 
 * Transmission zero
 * C2 is 0.47 pF from node 1 to node 3 on each polarity, a floating equivalent of 0.235 pF.
@@ -44,10 +39,6 @@ xc2pa n1p outp cap_cmim w=12.463u l=12.463u ; 0.235 pF
 xc2pb outp n1p cap_cmim w=12.463u l=12.463u
 xc2na n1n outn cap_cmim w=12.463u l=12.463u
 xc2nb outn n1n cap_cmim w=12.463u l=12.463u
-xb2pa outp vss cparasitic c=23.5f
-xb2pb n1p vss cparasitic c=23.5f
-xb2na outn vss cparasitic c=23.5f
-xb2nb n1n vss cparasitic c=23.5f
 
 * Common-mode capacitors
 * Grounded capacitance on node 1 and the inductor node slows their common-mode loops,
@@ -56,13 +47,5 @@ xcm1p n1p vss cap_cmim w=12.857u l=12.857u ; 0.25 pF
 xcm1n n1n vss cap_cmim w=12.857u l=12.857u
 xcmlp nlp vss cap_cmim w=18.204u l=18.204u ; 0.5 pF
 xcmln nln vss cap_cmim w=18.204u l=18.204u
-
-* Wire loads
-xw1p n1p vss cparasitic c=10f
-xw1n n1n vss cparasitic c=10f
-xwlp nlp vss cparasitic c=10f
-xwln nln vss cparasitic c=10f
-xw3p outp vss cparasitic c=10f
-xw3n outn vss cparasitic c=10f
 
 .ends ladder

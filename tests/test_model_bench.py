@@ -81,7 +81,7 @@ def test_capacitor_matrix_that_is_not_symmetric_fails(tmp_path):
 
 def test_ladder_capacitors_are_read_from_the_netlist():
     lines = model_bench.ladder_capacitors(os.path.join(ROOT, "ip", "ladder.sp"))
-    assert len(lines) == 30
+    assert len(lines) == 14
     assert all(line.split()[-1].startswith(("w=", "l=", "c=")) for line in lines)
     assert not any("gm_cell" in line for line in lines)
 

@@ -25,20 +25,6 @@ LOCK_FIGURES = ("lock_runs", "lock_residual_pct", "vc_locked", "vcm_locked", "li
                 "lock_celsius", "vcm_at_rest", "vladder_rest")
 HD3_STOP = 20e-6
 
-# Cells of the tuning loop that are drawn only as schematics
-# signoff gives a command bench the netlist of one cell, here the gm cell, drawn and extracted. The
-# other library cells have no layout, so their schematics in ip/ are what signoff would give, and the
-# kit's standard cells, which bias_gen, phase_gen and tuning use, come from the kit.
-SCHEMATIC_CELLS = ("bias_gen", "phase_gen", "sc_resistor", "hold_switch", "miller_ota")
-STDCELL_SPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
-                             "spice", "sg13g2_stdcell.spice")
-
-
-def cell_lines():
-    lines = [f".include {os.path.join(ROOT, 'ip', cell + '.sp')}" for cell in SCHEMATIC_CELLS]
-    return "\n".join(lines + [f".include {STDCELL_SPICE}"]) + "\n"
-
-
 def header_parameters(path):
     """Names that the header gives as .param lines (the supply and any --at parameter)."""
     with open(path) as handle:
@@ -56,7 +42,7 @@ def deck_text(path, environment, given, extra=""):
             kept.append(f"* {line.strip()} (given ahead of the deck)")
         else:
             kept.append(line)
-    return f"{title}\n{include_lines(environment)}{cell_lines()}{extra}" + "\n".join(kept) + "\n"
+    return f"{title}\n{include_lines(environment)}{extra}" + "\n".join(kept) + "\n"
 
 
 def main(argv=None):

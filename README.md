@@ -201,7 +201,7 @@ enable.
 | tools/tuned_bench.py, tools/ngspice_run.py | the ac, noise and hd3 benches: the tuning loop locked until settled, then the ladder at the locked vc; and the ngspice runs that it shares with the model bench |
 | tools/measure.py | tone, HD3 and AC figures from the benches' tables |
 | layout/gm_cell.py, layout/gm_cell.png | the gm cell's layout script and a picture of it (layout/README.md) |
-| layout/ladder.py, layout/ladder.png | the ladder core's layout script, which also writes the schematic that its LVS matches, and a picture of it (layout/README.md) |
+| layout/ladder.py, layout/ladder.png | the ladder core's layout script and a picture of it (layout/README.md) |
 | tools/merge_fingers.py | merges the extracted gm cell's parallel fingers into one device each |
 | tools/rules.py | the project's own measure of LU.b and the wide-metal spacing rules on a GDS |
 | tools/crossings.py | runs a bench at the crossings of the supply, temperature and passive ranges |
@@ -223,7 +223,8 @@ enable.
 Yosys onto the kit's cells as a SPICE subcircuit (build/rtl/wake_sequencer.sp), which the idd
 bench uses so that the logic's current is counted, draws the gm cell (build/layout/gm_cell.gds)
 and extracts it (build/layout/gm_cell_extracted.spice), and draws the ladder core from it
-(build/layout/ladder.gds). Nothing under build/ is committed.
+(build/layout/ladder.gds) and extracts that too (build/layout/ladder_extracted.spice). Nothing
+under build/ is committed.
 
 | Target | What it does |
 |---|---|
@@ -250,9 +251,10 @@ and extracts it (build/layout/gm_cell_extracted.spice), and draws the ladder cor
 Every bench is a plain ngspice deck in benches/, run by `signoff run` at the corners that its
 rows name. ac, noise and hd3 are command benches of tools/tuned_bench.py, which runs the lock
 deck benches/lock.sp and then the bench's own deck at the same corner and sample (doc/lock.rst);
-signoff gives them the gm cell's extracted netlist, and the other blocks are read from ip/. The gm cell is simulated as its extracted layout wherever it appears (the eight
-ladder units and the replica); every other block is its schematic with the kit's models and
-estimated wire loads. Inputs are fed through 1 kOhm per side, the clock has 2 ns edges, and
+signoff gives them the cells that they list. The ladder core is simulated as its extracted layout
+in every bench, with its eight gm cells, and the replica and the spare cell as the gm cell's
+extracted layout; every other block is its schematic with the kit's models and estimated wire
+loads. Inputs are fed through 1 kOhm per side, the clock has 2 ns edges, and
 the outputs carry 200 fF per side. The whole-circuit benches (main, wake, idd) run every
 block as transistors with nothing on vc. The sequencer runs as its RTL through d_cosim, except
 in idd, where it is the synthesised netlist of kit cells. The transients run with gear at

@@ -50,13 +50,14 @@ The drawn ladder is 302.9 x 462.5 um. Capacitor sides are rounded to the 5 nm dr
 
 ### Schematic for LVS
 
-LVS refuses the kit's `cparasitic`, which `ip/ladder.sp` uses for its estimated bottom-plate and wire loads. `ladder.py` therefore also writes `build/layout/ladder_drawn.sp`, the ladder subcircuit without those loads, and `signoff/ladder.toml` matches the layout against it and `ip/gm_cell.sp`. The extraction carries the real loads in their place.
+`signoff/ladder.toml` matches the layout against `ip/ladder.sp` and `ip/gm_cell.sp`. The schematic carries no estimated bottom-plate or wire loads, since LVS refuses the kit's `cparasitic` and every bench simulates the extraction, which carries the real ones.
 
 ### Building and sign-off
 
 | Command | Result |
 |---|---|
-| `make gds` (also part of `make all`) | `build/layout/ladder.gds` and `build/layout/ladder_drawn.sp`, after the gm cell's GDS |
+| `make gds` (also part of `make all`) | `build/layout/ladder.gds`, after the gm cell's GDS |
+| `make extracted` (also part of `make all`) | `build/layout/ladder_extracted.spice`, Magic's netlist of the ladder with its parallel fingers merged |
 | `make layout` | the GDS and `layout/ladder.png`, which is committed |
 | `make rules` | the rule measure, which covers the ladder's GDS as well |
 | `signoff run signoff/ladder.toml` | DRC, LVS, extraction and the rows of the `ladder` bench on the extracted ladder |

@@ -33,4 +33,10 @@ xtune vdd 0 vc vc_int vcm vbn vbp vbc vbo vdp vdn vsp vsn ph1 ph1b ph2 ph2b hold
 + v(xphase.set1b)={vdd} v(xphase.slow1)={vdd} v(xphase.del1b)={vdd}
 + v(xphase.set2b)=0 v(xphase.slow2)=0 v(xphase.del2b)=0 v(xphase.clkb)={vdd}
 
-.options method=gear reltol=1e-3
+* Give the power-down nodes a DC path
+* The first operating point holds the string and Cint at their lock, and at ss_cold it failed from
+* the start of make tuned-fit ("Transient op failed, timestep too small" at node ibias) after it had
+* passed from an earlier fit of the same locks. With 100 GOhm from every node to ground it passed,
+* and the lock settled where it had (lift 0.1933 V). 100 GOhm draws at most 9 pA from a node at 0.9 V, against the SC resistor's
+* 1.3 uA into x.
+.options method=gear reltol=1e-3 rshunt=1e11

@@ -335,11 +335,11 @@ Duty-cycle sequence
 
 ``make model-duty`` runs the model bench at tt, ss_hot and ff_hot at 105 C into
 build/signoff/model_duty, then tools/model_duty.py with each corner's parameters, which the model
-bench takes from the extracted gm cell. Its deck holds two model instances at the lock, where Gm
+bench takes from the extracted gm cell. Its deck holds three model instances at the lock, where Gm
 is 2 fclk Csc (12.5 uS), with en and released high for 10 us, and then runs 100 cycles of 1 ms
 of power-down and 20 us of enable. en and released are PWL voltages with 10 ns edges. One
-instance is released 2.3 us after each enable (wake_count 8) and the other 16 us after it
-(wake_count 63), and both releases fall with en. The inputs sit at vcm through 1 kOhm. The time
+instance is released 2.3 us after each enable (wake_count 8), one 6.3 us after it (wake_count 24)
+and one 16 us after it (wake_count 63), and every release falls with en. The inputs sit at vcm through 1 kOhm. The time
 step is limited to 50 us in power-down and 0.5 us while enabled, and one corner's deck takes 0.3
 to 0.5 s of ngspice CPU time. The whole target took 20 s of wall time and 27.5 s of CPU time,
 nearly all of it in the model bench. The table below comes from ``make model-duty``.
@@ -360,56 +360,75 @@ run of the model at ff_hot, with vc at the worst held value below, gave -3.27% i
      - held drift, last enable (mV)
    * - tt
      - 8
-     - 0.0001
-     - 0.0002
-     - 0.003
-     - 0.003
+     - 0.0012
+     - 0.0012
+     - 0.020
+     - 0.021
+   * - tt
+     - 24
+     - 0.0030
+     - 0.0032
+     - 0.020
+     - 0.021
    * - tt
      - 63
-     - 0.0009
-     - 0.0014
-     - 0.003
-     - 0.004
+     - 0.0073
+     - 0.0119
+     - 0.020
+     - 0.033
    * - ss_hot
      - 8
      - 0.034
      - 0.034
-     - 0.565
-     - 0.575
+     - 0.583
+     - 0.592
+   * - ss_hot
+     - 24
+     - 0.087
+     - 0.091
+     - 0.583
+     - 0.606
    * - ss_hot
      - 63
-     - 0.196
-     - 0.326
-     - 0.565
-     - 0.940
+     - 0.210
+     - 0.342
+     - 0.583
+     - 0.948
    * - ff_hot
      - 8
-     - -0.334
-     - -0.340
-     - -5.594
-     - -5.696
+     - -0.314
+     - -0.319
+     - -5.397
+     - -5.481
+   * - ff_hot
+     - 24
+     - -0.805
+     - -0.838
+     - -5.397
+     - -5.619
    * - ff_hot
      - 63
-     - -1.919
-     - -3.210
-     - -5.594
-     - -9.371
+     - -1.917
+     - -3.139
+     - -5.397
+     - -8.850
 
 The loop's time constant in the model is Cint / (2 dV gm_slope), 4.3 to 4.4 us at these corners.
 At wake_count 8 the loop runs for 17.7 us of every enable, about four time constants, and the held
-error returns to within 2% of one power-down's droop, so it does not build up. At wake_count 63
-the loop runs for only 4 us, which removes 60% of the held error, so the error builds up over
-about 20 cycles to 1.67 times one droop and stays there for the rest of the sequence. Its sample
-10 us after enable comes before the release, so the figure is the held error itself. At ff_hot
-that is -3.21% of corner, more than the 1.5% that wake_corner allows after a single power-down. By
-the model, 20 us enables are too short at wake_count 63 at ff_hot, and the minimum enable time
-after the release, which the datasheet is to give as a condition of use, is still to be set.
+error returns to within 2% of one power-down's droop, so it does not build up. At wake_count 24
+it runs for 13.7 us, about three time constants, and the held drift grows by 4% over the 100
+cycles. At wake_count 63 the loop runs for only 4 us, which removes 60% of the held error, so the
+error builds up over about 20 cycles to 1.64 times one droop and stays there for the rest of the
+sequence. Its sample 10 us after enable comes before the release, so the figure is the held error
+itself. At ff_hot that is -3.14% of corner, more than the 1.5% that wake_corner allows after a
+single power-down. The datasheet therefore asks for at least 13.7 us of enable after the release
+when power-downs of 1 ms follow each other, which 20 us enables meet up to wake_count 24.
 
 The model's figures at ff_hot are likely pessimistic. ileak comes from the droop deck, which gives
 1.7 times the hold bench's droop there (see Hold). In its first cycle the model gives -1.92% at
 wake_count 63, where the wake bench gave a wake_corner of 0.17% after one power-down (the CI job
 in the README's results, extracted gm cell), and the cause of that difference has not been
-isolated. At wake_count 8 the model gives 0.33% against the wake bench's 1.34%, mostly because the
+isolated. At wake_count 8 the model gives 0.31% against the wake bench's 1.34%, mostly because the
 discharge of the string ends in power-down is not in the model. The build-up itself follows from
 the loop's time constant and the time it runs, so with the hold bench's droop of 3.24 mV in place
 of the model's it would still reach about 5.4 mV, 1.9% of corner, at wake_count 63.

@@ -25,7 +25,7 @@ ACTIVE_STEP = 0.5e-6
 MAX_STEP = 50e-6
 FCLK = 4e6
 CSC = 1.5625e-12
-RELEASES = {8: 2.3e-6, 63: 16e-6}
+RELEASES = {8: 2.3e-6, 24: 6.3e-6, 63: 16e-6}
 
 
 def gm_at(parameters, u):

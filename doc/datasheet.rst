@@ -127,8 +127,11 @@ The third harmonic stays under -40 dBc at every corner, and meets the -50 dBc st
 where the table's max says so. The output noise is an estimate from .noise with the clocked
 tuning loop at rest, since ngspice has no periodic noise analysis.
 
-Over 100 mismatch samples at tt (``make mismatch-100``, doc/mismatch.rst) the -3 dB frequency
-has the statistics of doc/mismatch.rst.
+Over 100 mismatch samples at tt (``make mismatch-100``, doc/mismatch.rst; extracted gm cell and
+ladder core, every other block as its schematic) the -3 dB frequency has a mean of 0.980 MHz and
+a sigma of 2.63 %, from 0.910 to 1.047 MHz, and 12 of the 100 samples lie under 0.95 MHz, so the
+corner's yield within +-5 % at tt is about 88 %. The stopband attenuation stays at 39.4 dB or
+more in every sample.
 
 Using the IP
 ------------
@@ -161,15 +164,55 @@ Load and input
 ~~~~~~~~~~~~~~
 
 Each output may carry 200 fF. Drive the inputs differentially from a source whose common mode
-is vcm: the input units' Gm depends on their common mode, so an input common mode away from vcm
-changes the passband gain. ``make input-cm`` moves the input common mode of the main bench at tt:
+is vcm, taken from the vcm pin: the input units' Gm depends on their common mode, because the
+triode stack between their sources sees its gate at vc and its channel at the sources, which
+follow the input common mode. An input common mode away from vcm therefore scales the input
+units' Gm against the ladder's others and moves the passband gain, about -0.04 dB per mV near
+vcm, while the corner, which the inner units set, hardly moves. ``make input-cm`` runs the main
+bench at tt (whole circuit, extracted gm cell and ladder core) with the input common mode moved
+from vcm; the other figures of the bench stay as at vcm (lock residual 0.005 to 0.015 %, ready
+3.263 us after enable, stopband tone 41.7 to 42.3 dB down). Run of 2026-12-25 on commit 0acf582.
 
 .. list-table::
    :header-rows: 1
 
    * - Input common mode against vcm (mV)
      - Passband gain at 200 kHz (dB)
-     - Corner tone (dB)
+     - 1 MHz tone against the 200 kHz tone (dB)
+     - 3.2 MHz tone against the 200 kHz tone (dB)
+   * - -100
+     - +3.16
+     - -3.70
+     - -41.7
+   * - -50
+     - +1.58
+     - -3.59
+     - -41.9
+   * - -20
+     - +0.51
+     - -3.54
+     - -42.1
+   * - 0 (the main row at tt)
+     - -0.29
+     - -3.50
+     - -42.1
+   * - +20
+     - -1.18
+     - -3.48
+     - -42.2
+   * - +50
+     - -2.77
+     - -3.44
+     - -42.3
+   * - +100
+     - -6.47
+     - -3.38
+     - -42.3
+
+The passband gain stays within the +-1 dB of the main rows for an input common mode from about
+30 mV under vcm to about 16 mV over it (linear between the runs above), so the driver should
+hold its output common mode on vcm to within about +-15 mV. At ss_hot, ss_cold, ff_cold and
+ff_hot the main rows' passband gain is given at vcm only.
 
 Curves
 ------

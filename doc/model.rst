@@ -262,65 +262,65 @@ alone, which is the input stage's static transfer with the outputs held at vcm.
      - 300 mVpp
      - 400 mVpp
    * - tt, 100 kHz
-     - -92.4
-     - -80.4
-     - -68.3
-     - -61.2
-     - -56.1
+     - -95.5
+     - -83.5
+     - -71.4
+     - -64.3
+     - -59.3
    * - tt, 300 kHz
-     - -81.8
-     - -69.8
-     - -57.7
-     - -50.6
-     - -45.6
+     - -84.8
+     - -72.8
+     - -60.7
+     - -53.6
+     - -48.6
    * - ss_hot, 100 kHz
-     - -88.3
-     - -76.3
-     - -64.2
-     - -57.1
-     - -52.0
+     - -89.4
+     - -77.4
+     - -65.3
+     - -58.2
+     - -53.1
    * - ss_hot, 300 kHz
-     - -78.4
-     - -66.3
-     - -54.3
-     - -47.3
-     - -42.3
+     - -79.2
+     - -67.2
+     - -55.1
+     - -48.1
+     - -43.1
    * - ss_cold, 100 kHz
-     - -89.3
-     - -77.2
-     - -65.2
-     - -58.3
-     - -53.4
+     - -86.8
+     - -74.8
+     - -62.8
+     - -55.9
+     - -51.0
    * - ss_cold, 300 kHz
-     - -79.4
-     - -67.4
-     - -55.4
-     - -48.3
-     - -43.3
+     - -76.8
+     - -64.7
+     - -52.7
+     - -45.6
+     - -40.7
    * - ff_cold, 100 kHz
-     - -106.5
-     - -94.5
-     - -82.4
-     - -75.4
-     - -70.4
+     - -105.5
+     - -93.5
+     - -81.4
+     - -74.4
+     - -69.4
    * - ff_cold, 300 kHz
-     - -96.0
-     - -83.9
-     - -71.9
-     - -64.8
-     - -59.8
+     - -95.0
+     - -83.0
+     - -71.0
+     - -63.9
+     - -59.0
    * - ff_hot, 100 kHz
-     - -84.6
-     - -72.5
-     - -60.4
-     - -53.2
-     - -48.0
+     - -85.3
+     - -73.2
+     - -61.1
+     - -53.9
+     - -48.8
    * - ff_hot, 300 kHz
-     - -73.8
-     - -61.8
-     - -49.7
-     - -42.5
-     - -37.3
+     - -74.6
+     - -62.5
+     - -50.4
+     - -43.2
+     - -38.1
 
 All figures are in dBc. HD3 grows by 12 dB for each doubling of the amplitude, as a cubic term
 must, and is about 11 dB higher at 300 kHz, where the inner nodes swing more than the input. At

@@ -245,6 +245,9 @@ under build/ is committed.
 | `make model` | compiles the Verilog-A model with OpenVAF (build/model/zamtune.osdi) |
 | `make model-hd3` | the model bench at the five corners, then HD3 of the model at 50 to 400 mVpp, 100 and 300 kHz (doc/model.rst) |
 | `make model-duty` | the model bench at 105 C at tt, ss_hot and ff_hot, then 100 cycles of 1 ms power-down and 20 us enable of the model at wake_count 8 and 63 (doc/model.rst) |
+| `make mismatch-100` | the ac bench over 100 mismatch samples at tt, and the statistics of f3db and stopband (doc/mismatch.rst) |
+| `make input-cm` | the main bench at tt with the input common mode moved from vcm by -100 to +100 mV (doc/datasheet.rst) |
+| `make datasheet-plots` | the datasheet's plots in doc/plots, from a sign-off run, make mismatch-100 and make model-hd3 |
 
 ## Benches
 
@@ -310,9 +313,12 @@ no lock is needed, and prints f3db_error_pct for the model_agreement row. One co
 takes about a second.
 
 The planted fault ladder_cl_oversized draws one half of CL at the size of a node 1 half. The
-model reads the larger capacitor too, so model_agreement still holds, and the f3db row fails
-(0.890, 0.925 and 0.873 MHz at tt, ss_hot and ff_cold in the ac bench on a patched copy, with
-the extracted gm cell). doc/model.rst has the parameters at every
+model reads the larger capacitor too, so model_agreement still holds, while the model's corner at
+the Gm target falls from 1.0007 to 0.894 MHz at tt (signoff sim ... model --corner tt on a
+patched copy), and the model_corner row, 0.95 to 1.05 MHz at tt, fails. The fault is aimed at
+this row, one model run of about 10 s, rather than at f3db, which would lock and run the ac bench
+at five corners; on the transistors the ac bench gave 0.890, 0.925 and 0.873 MHz at tt, ss_hot
+and ff_cold on a patched copy with the extracted gm cell. doc/model.rst has the parameters at every
 corner, the hold against the hold bench and the model's HD3 against amplitude, whose figures
 hold at tt only.
 

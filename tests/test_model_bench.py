@@ -206,7 +206,7 @@ def test_lock_point_out_of_reach_fails():
 def test_duty_deck_sources_rise_in_time():
     text = model_duty.deck(CELL, 0.21)
     sources = [line for line in text.splitlines() if "pwl(" in line]
-    assert len(sources) == 4
+    assert len(sources) == 2 + len(model_duty.RELEASES)
     for line in sources:
         values = [float(field) for field in line.split("pwl(")[1].rstrip(")").split()]
         times = values[0::2]

@@ -37,15 +37,18 @@ rcount5 count_low wc5 1k
 * Tuning loop with its ladder load
 * The ladder is left out, and its twenty-four-device triode stacks load vc with about 80 fF per unit.
 * In power-down vc is cut from vc_int, so the stacks' gate leakage does not reach the held charge.
-.subckt ladder vdd vss inp inn outp outn vc vcm vbn vbp vbc
+* signoff puts the drawn ladder in place of any subcircuit named ladder, so the load has its own
+* name, and the whole circuit comes from the copy of ip/zamtune.sp that make writes with its
+* ladder instance on it.
+.subckt ladder_load vdd vss inp inn outp outn vc vcm vbn vbp vbc
 cload vc vss 0.64p
 rloadp outp vcm 100k
 rloadn outn vcm 100k
-.ends ladder
+.ends ladder_load
 rinp vcm inp 1k
 rinn vcm inn 1k
 .include ip/tuning.sp
-.include ip/zamtune.sp
+.include build/bench/zamtune_ladder_load.sp
 .include ip/wake_sequencer_cosim.sp
 xdut vdd 0 inp inn outp outn vcm ibias clk en wc0 wc1 wc2 wc3 wc4 wc5 ready zamtune
 cloadp outp 0 200f

@@ -255,7 +255,7 @@ still to come, and where it stands in signoff/pending.
      - The ac, noise, hd3 and main benches read their figures after fixed locks of 8, 6, 18 and 26 us from a fitted start, while the loop settles with a time constant of about 4 us and overshoots once. The figure followed the start: the settled f3db is 0.9858 MHz at ss_cold and 0.9905 MHz at ff_hot against 0.9766 and 0.9837 MHz after the 8 us lock of the CI job of de08b28, and the fit itself left tt 5.6 mV of charge (2.8 % of corner) off.
      - breaks f3db and f3db_mismatch while the rows pass
      - The ac and noise benches lock in steps of one chop period until the drift of vc_int - x over a step is below 0.07 % of corner after a step under 0.3 %. Every tuned bench prints that drift as a corner error, main and hd3 over their last two chop periods.
-     - project rows ac_lock_residual, ac_lock_residual_mismatch, noise_lock_residual, main_lock_residual and hd3_lock_residual (0.1 %), and make lock-check (doc/lock.rst); in the CI job of cf9d5e1 ac and noise meet at the five corners (0.012 to 0.056 %) and ac at the ten samples (0.009 to 0.068 %), while main (0.311 %) and hd3 (0.318 %) miss at ss_hot and meet at the other four, both listed in signoff/pending with three recorded attempts (doc/failures.rst)
+     - project rows ac_lock_residual, ac_lock_residual_mismatch, noise_lock_residual, main_lock_residual and hd3_lock_residual (0.1 %), and make lock-check (doc/lock.rst); in the CI job of cf9d5e1 ac and noise meet at the five corners (0.012 to 0.056 %) and ac at the ten samples (0.009 to 0.068 %), while main (0.311 %) and hd3 (0.318 %) missed at ss_hot. hd3 now locks as ac does and meets at the five corners (0.002 to 0.040 %, CI job of 736525c), and main still misses at ss_hot (0.320 %), listed in signoff/pending with three recorded attempts (doc/failures.rst)
    * - W2
      - At ss, 1.08 V, -40 C with best-case passives the ac bench stopped in its first operating point, and no whole-circuit bench had been run at a crossing.
      - breaks every row at a crossing
@@ -265,7 +265,7 @@ still to come, and where it stands in signoff/pending.
      - Ten mismatch samples of the ac deck at tt with a settled 40 us lock gave 0.949 to 1.025 MHz (2.2% sigma), because the replica and the spare cell that centres the string stand alone against the mean of eight ladder units. The replica's own Gm varied 1.63% (triode stack 1.34%) and the spare cell's common-mode offset 2.4 mV, about 1.1% of Gm.
      - breaks f3db_mismatch
      - Every gm cell has a triode stack of four times the gate area, which took the cell's Gm sigma from 1.64 to 0.89% in a DC deck of schematic cells. The spare cell's common-mode offset and the integrator's input offset, which reaches x through the SC resistor at 0.47% of Gm per mV, are not changed, and are left for the 100-sample run.
-     - f3db_mismatch, met in the CI job of cf9d5e1: ten samples locked until settled give 0.9586 to 1.023 MHz, within +-4 %; f3db at every corner 0.974 to 1.035 MHz; built
+     - f3db_mismatch, met in the CI job of cf9d5e1: ten samples locked until settled give 0.9586 to 1.023 MHz, within +-4 %; f3db at every corner 0.974 to 1.035 MHz; built. With the ladder core simulated as its extracted layout, sample 10 gives 0.929 MHz (CI job of 736525c), and 100 samples give a sigma of 2.63 % with 12 under 0.95 MHz (doc/mismatch.rst), so f3db_mismatch is listed in signoff/pending
    * - W4
      - Every register but the synchroniser cleared only on a rising clock edge with en low. With the clock stopped 50 ns after en fell, ready stayed high through the power-down (idd deck at tt), and at power-on with en low the gated clock never ran, so released, count, ready_state and chop_state kept whatever they woke with. The decode (if released, hold low, else hold high) turned an unknown released into the power-down state in Icarus, so no reset test could fail.
      - breaks the function

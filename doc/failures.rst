@@ -877,6 +877,20 @@ CI over its budget
    (benches/lock.sp) and run the ladder after it at the locked vc (tools/tuned_bench.py).
    wake_count 8 runs at tt alone in CI, and at the three hot corners in ``make wake-count8``.
 
+   The CI job of 736525c took 35.7 min and 207.3 CPU minutes on 8 cores. Its runs summed to
+   206 minutes of ngspice: wake 58.9 (four runs of 808 to 997 s), main 37.6, acquire 30.8, ac
+   27.8, hold 16.8, idd 13.8, hd3 9.8 and noise 7.0. The hold runs took 321 to 357 s against 91
+   to 100 s in the job of cf9d5e1, because signoff puts the drawn ladder in place of every
+   subcircuit named ladder, and the hold deck's own load on vc carried that name, so since the
+   ladder was listed as a drawn cell the hold bench has simulated the whole ladder. Its load now
+   has its own name, the deck includes a copy of ip/zamtune.sp that make writes with the ladder
+   instance on that load, and a hold run at tt took 108 s with a droop of 0.2834 mV against 0.283
+   mV with the ladder. The fault ladder_cl_oversized, which ran the ac bench at five corners
+   (about 10 CPU minutes), is now aimed at the model's corner, one model run of about 10 s. A
+   profile of the main deck at tt (6 us with rusage) found 6440 time points for 6 us, 3.9 Newton
+   iterations each, and 91 of its 106 s in the devices' load, so a run's time follows its
+   simulated time and its transistor count, and the clock's edges set the time step.
+
 Trapezoidal integration moved the lock
    Trapezoidal integration ran the ac bench's lock about 1.5 times as fast as gear, but the
    settled vc moved: 0.81753 against 0.81674 V at tt and 0.82941 against 0.82803 V at ff_hot,
@@ -891,6 +905,20 @@ Lock start with x at vcm
    and came back through the ripple filter over several microseconds (ss_hot, vc 0.9095 V at
    the start, 0.9065 V at 5 us, 0.908 V settled). x now starts at the locked vc less the
    charge. The second step still drifts 0.17 to 0.28 % while the string's switched load settles.
+
+Ten mismatch samples missed with the drawn ladder
+   With the ladder core simulated as its extracted layout, f3db_mismatch misses at sample 10
+   (0.929 MHz against 0.95, signoff sim of the ac bench at tt with ten samples on commit
+   0acf582), while the same row gave 0.9586 to 1.023 MHz in the CI job of cf9d5e1 with the
+   ladder's schematic. The random draws follow the devices of the netlist, and the extraction
+   replaced the ladder's devices with merged fingers of other names, so sample 10 is most likely
+   a new draw rather than a changed circuit. No run of the ladder's schematic at the same seeds
+   was made on this commit. ``make mismatch-100`` shows the spread
+   behind it. Over 100 samples f3db has a mean of 0.980 MHz and a sigma of 2.63 %, and 12 samples
+   lie under 0.95 MHz (doc/mismatch.rst). Half of the variance follows the locked vc, that is the
+   replica against the mean of the ladder units. At this spread, ten samples all pass in about
+   one set of draws in four. No fix is built. An averaged replica and a string centre taken from the
+   ladder's own nodes are the next attempts, and the row stays in signoff/pending.
 
 Verilog-A model
 ---------------

@@ -127,12 +127,12 @@ def model_hd3(folder, out, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/zamtune/spec", help="spec folder of a signoff run")
-    parser.add_argument("--runs-name", default="signoff run, schematic blocks with the extracted gm cell")
+    parser.add_argument("--runs-name", default="signoff run, extracted gm cell and ladder")
     parser.add_argument("--mismatch", default="build/signoff/mismatch_100/spec/values.csv")
     parser.add_argument("--mismatch-name", default="make mismatch-100")
     parser.add_argument("--model-hd3", default="build/signoff/model_hd3/spec/model/tt")
     parser.add_argument("--model-hd3-name", default="make model-hd3")
-    parser.add_argument("--wake", default="tt_temp_105.0", help="the wake run to plot")
+    parser.add_argument("--wake", default="tt_temp_105", help="the wake run to plot")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
 

@@ -255,8 +255,9 @@ Every bench is a plain ngspice deck in benches/, run by `signoff run` at the cor
 rows name. ac, noise and hd3 are command benches of tools/tuned_bench.py, which runs the lock
 deck benches/lock.sp and then the bench's own deck at the same corner and sample (doc/lock.rst);
 signoff gives them the cells that they list. The ladder core is simulated as its extracted layout
-in every bench, with its eight gm cells, and the replica and the spare cell as the gm cell's
-extracted layout; every other block is its schematic with the kit's models and estimated wire
+in every bench but hold, with its eight gm cells, and the replica and the spare cell as the gm
+cell's extracted layout. The hold bench loads vc with the ladder's 0.64 pF in its place, since vc
+is cut from the held charge in power-down (its droop was 0.283 mV at tt either way); every other block is its schematic with the kit's models and estimated wire
 loads. Inputs are fed through 1 kOhm per side, the clock has 2 ns edges, and
 the outputs carry 200 fF per side. The whole-circuit benches (main, wake, idd) run every
 block as transistors with nothing on vc. The sequencer runs as its RTL through d_cosim, except

@@ -13,11 +13,12 @@ corners, which is why the script reads the limits itself for these runs outside 
 Every run finished. The gm cell and the biases were last run here after the gm cell's input
 pair and cascodes were widened and the string end vsn was decoupled to vcm. Two rows miss at
 crossings, and both stand in signoff/pending. gm_rout gives 146.3 at ff_hot_lv (fast, 1.08 V,
-105 C) against 150, while the five corners give 177 at least. bias_startup misses at five
-crossings (2.13 to 2.43 us against 2 us), as it does at four of the five corners, because the
-widened cells load vcm more. The lowest CMFB phase margin is 62.1 degrees at ss_bcs_cold. HD3
-of one cell alone is -55.2 dBc at worst (ff_hot_lv and ff_wcs_hot), which no row judges; the
-filter's hd3 row is run at the five corners in CI.
+105 C) against 150, while the five corners give 177 at least. There the PMOS cascodes take the
+whole loss of the supply, and ten fingers instead of six would meet the row (design failures).
+bias_startup misses at five crossings (2.13 to 2.43 us against 2 us), as it does at four of the
+five corners, because the widened cells load vcm more. The lowest CMFB phase margin is 62.1
+degrees at ss_bcs_cold. HD3 of one cell alone is -55.2 dBc at worst (ff_hot_lv and ff_wcs_hot),
+which no row judges; the filter's hd3 row is run at the five corners in CI.
 
 The table below was written by the script (build/crossings/table.rst) and copied here
 unchanged.

@@ -280,7 +280,90 @@ gm_rout of the widened cell under its row at one crossing
    After the input pair and cascodes were widened, the gm bench gave Gm·Rout = 146.3 at the
    ff_hot_lv crossing (fast transistors, 1.08 V, 105 C, best-case passives), against 150 and
    against 156 there before (make crossings, extracted gm cell). The five locked corners give
-   176.6 at least. The cause is not analysed and no fix is in the tree yet.
+   176.6 at least. A copy of the deck with a 0 V source in series with each cascode at outp
+   split the conductance into one output at the tuned vc, with the outputs 10 mV apart.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Through the PMOS cascode
+        - Through the NMOS cascode
+        - Gm·Rout
+      * - tt
+        - 21.4 nS
+        - 54.7 nS
+        - 328.8
+      * - ff_hot (1.32 V)
+        - 16.1 nS
+        - 125.5 nS
+        - 176.6
+      * - ff_hot_lv (1.08 V)
+        - 45.4 nS
+        - 125.5 nS
+        - 146.3
+
+   ff_hot and ff_hot_lv differ only in vdd. vbc is a diode on vdd, so the PMOS loads keep their
+   0.23 V and the PMOS cascode takes the whole 0.24 V that the supply loses. At 1.08 V it is left
+   with 0.203 V against 0.152 V of Vdsat, and its gds rises from 1.03 to 3.19 uS. The NMOS side
+   sits under vcm and does not move with vdd, but it is the larger part at 105 C. The NMOS
+   cascode's Vds equals its Vgs, since its gate and the output are both at vcm, and it has
+   0.158 V against 0.144 V of Vdsat. The input devices get only the difference between their
+   Vgs and the cascode's, 0.146 V against 0.169 V of Vdsat, so they sit in triode.
+
+   A sweep of the vbc reference current from 0.4 to 3 uA per unit in a copy of the bench gave
+   at most 148.1 at ff_hot_lv (at 1.4 uA, against 1.25 uA now). Any shift of vbc moves Vsd
+   between the PMOS cascode and the loads and injectors under it, and the split in the tree is
+   within 2 of the best, so the cascode bias alone cannot meet the row.
+
+   Ten fingers instead of six in each PMOS cascode (10u/1u) lower its Vsg by 25 mV and its
+   Vdsat by 8 mV. In the extracted cell with m = 10 on those two devices, the loads and
+   injectors at ff_hot_lv get the 25 mV, their gds falls from 1.49 and 2.15 uS to 0.96 and
+   1.54 uS, the PMOS side falls to 33.4 nS, and the gm bench gives 157.3. The table gives the gm
+   bench on a schematic copy of the cell with the drawn finger split (2 x 3 um input devices,
+   16 x 10 um cascodes). Gm at vcm, the tuned vc, Gm at vdd - 0.1 V and HD3 of one cell do not
+   move, and the output common mode rises by 0.5 to 1.4 mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - PMOS cascode fingers
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+        - ff_hot
+        - ff_hot_lv
+      * - 6 (drawn)
+        - 328.7
+        - 203.7
+        - 362.2
+        - 421.4
+        - 176.6
+        - 146.2
+      * - 8
+        - 353.0
+        - 215.7
+        - 407.2
+        - 458.3
+        - 180.9
+        - 153.7
+      * - 10
+        - 368.0
+        - 220.9
+        - 438.7
+        - 482.1
+        - 182.9
+        - 157.2
+
+   The cmfb bench with the same extracted cell gave 60.2 to 74.2 degrees at the five corners,
+   against 61.6 to 76.1, with no wiring added for the new fingers. The change
+   needs the gm cell and the ladder drawn again, so it is not in the tree. A narrower input pair
+   (2 x 2.5 um) gave 156.1 at ff_hot_lv, but -49.6 dBc of HD3 at ss_cold with vcm at 0.61 V and
+   the inputs 9.5 mV above it, against -54.0 dBc, so it was not kept.
+
+   Note that the schematic's single 6 um input fingers and 20 um cascode fingers give 128.0 at
+   ff_hot_lv in the same copy, so a schematic run of this row must use the drawn fingers.
 
 Step at the hold release
    The wake deck gave a step of vc_int at the release of 5.1 to 5.6 mV at wake_count 63 (CI job of

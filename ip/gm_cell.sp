@@ -72,7 +72,7 @@ xtri24 tri23 vc sn vss sg13_lv_nmos w=1.6u l=0.18u as=0.544p ad=0.544p ps=3.88u 
 * PMOS loads
 xloadp cp vbp vdd vdd sg13_lv_pmos w=10u l=4u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 7.5 uA, three vbp units
 xloadn cn vbp vdd vdd sg13_lv_pmos w=10u l=4u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcpp outp vbc cp vdd sg13_lv_pmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; short for a small Cgs, since cp is in the common-mode loop. Six fingers keep Gm·Rout at 160 with 1.08 V at ff and 105 C
+xcpp outp vbc cp vdd sg13_lv_pmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; short for a small Cgs, since cp is in the common-mode loop. Six fingers give Gm·Rout 177 at ff_hot but 146 at 1.08 V, ff and 105 C
 xcpn outn vbc cn vdd sg13_lv_pmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Common-mode sense

@@ -989,6 +989,37 @@ Lock start with x at vcm
    the start, 0.9065 V at 5 us, 0.908 V settled). x now starts at the locked vc less the
    charge. The second step still drifts 0.17 to 0.28 % while the string's switched load settles.
 
+Corner low at slow transistors with best-case rppd
+   At the ss_bcs_cold crossing (ss, 1.08 V, -40 C, best-case passives) the ac bench gave
+   0.895 MHz against 0.976 MHz at ss_cold, from a lock settled to 0.02 % (commit 736525c, drawn
+   ladder extracted; 0.906 MHz before the ladder was extracted). The SC resistor's packets
+   settled within 0.4 mV and sampled 98 % of vsp - vsn at both corners, and x sat within 0.6 mV
+   of vcm. vcm settled at 0.550 V against 0.611 V, because its target is 0.28 vdd plus 2 uA into
+   159k of rppd, and best-case rppd takes 62 mV from the second term. The gm cells' tails then
+   sit at their knee, with sp at 0.119 V in the replica and 0.122 V in the ladder's units
+   against 0.168 and 0.173 V at ss_cold. One extracted cell in a DC deck at the locked state
+   gave 11.42 uS as the replica (current into x over 2 dV) and 10.56 uS as a ladder unit at
+   small signal, a ratio of 0.925 against 0.971 at ss_cold. At the knee a unit's Gm rises from
+   10.6 to 11.7 uS over 60 mV of input and falls 0.96 % per mV of input common mode, so the
+   replica's 48 mV of input and its place 5.4 mV under the ladder's nodes both read high. With
+   every common mode raised by 40 mV the ratio came back to 0.968. That is about 4.8 % of the
+   8.3 % drop. The rest follows the passives: about 14 % of the ladder's node capacitance does
+   not follow cap_cmim while Csc does, so best-case passives read lower than worst-case ones at
+   every corner (ss_bcs_hot 0.989 against ss_hot 1.035 MHz in doc/crossings.rst).
+
+   A floor was tried in bias_gen. floortop, the Vgs of a short NMOS times an rppd ratio of 1.6,
+   drives a device beside the vcm buffer's reference input, so vcm follows the higher of vref
+   and floortop (0.578 V at ss_bcs_cold). The crossing then gave 0.941 MHz with vcm at 0.588 V,
+   and the five corners gave 0.980, 1.031, 0.983, 0.966 and 0.975 MHz (tt, ss_hot, ss_cold,
+   ff_cold, ff_hot) against 0.980, 1.031, 0.976, 0.966 and 0.975 MHz, with ripple, stopband and
+   lock residual met. bias_startup fell to 1.27 to 1.74 us, since floortop is up before vref.
+   The floor is not kept. The crossing still misses 0.95 MHz through the passives' term, the two
+   input devices share gradually, so vcm rises 11 mV at ss_cold, and the vcm_buffer bench, which
+   moves vref alone, read 95.4 degrees with a loop gain of 7.9 dB at ss_cold, where the floor
+   device carries 29 % of the reference side, so the buffer's margin with the floor is not
+   known. A sharper floor or a vcm target that does not follow rppd, and a Csc that carries the
+   same share of capacitance outside cap_cmim as the ladder's nodes, are the next attempts.
+
 Ten mismatch samples missed with the drawn ladder
    With the ladder core simulated as its extracted layout, f3db_mismatch misses at sample 10
    (0.929 MHz against 0.95, signoff sim of the ac bench at tt with ten samples on commit

@@ -115,6 +115,14 @@ rsteps steps 0 1meg
 + v(xdut.xphase.set1b)={vdd} v(xdut.xphase.slow1)={vdd} v(xdut.xphase.del1b)={vdd}
 + v(xdut.xphase.set2b)=0 v(xdut.xphase.slow2)=0 v(xdut.xphase.del2b)=0 v(xdut.xphase.clkb)={vdd}
 
+* Power-down state of the tuning loop as the first Newton guess
+* With slow transistors at -40 C the replica, the Miller OTA, b, xs, the SC top plate and vcm are
+* held only by femtoamperes of leakage in power-down, and Newton from 0 V does not reach them, so
+* the first operating point stopped at ss_cold_hv and ss_bcs_cold. A nodeset only guides Newton and
+* leaves the operating point where the circuit puts it. The shunt that starts main and hd3 would
+* add to the power-down current.
+.include benches/idd_start.inc
+
 * Limit the long steps
 * At reltol 1e-3 and the default trtol of 7, the run stopped at a clock edge 0.66 us after enable,
 * and at trtol 3 where the clocked hold turns the biases off, 6.04 us in.

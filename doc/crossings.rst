@@ -498,7 +498,7 @@ crossings. main and hd3 start at all eight since they run with a 100 GOhm shunt 
 step short round the release (``python3 tools/crossings.py main hd3 --start``, decks at tt
 written by signoff sim). acquire, wake (wake_count 63) and hold start at all eight from the
 decks that signoff sim writes for them at tt (at 105 C for wake and hold), each run with
-``--start --deck``. idd stops in its first operating point at ss_cold_hv and ss_bcs_cold
-("Transient op failed, timestep too small") and starts at the other six; it stands in
-signoff/pending. idd measures the power-down current, so it cannot take the shunt that main and
-hd3 carry.
+``--start --deck``. idd measures the power-down current, so it cannot take the shunt that main
+and hd3 carry. It starts at all eight from a nodeset of the tuning loop's power-down state
+(benches/idd_start.inc), which does not move its operating point, and without it stops at
+ss_cold_hv and ss_bcs_cold ("Transient op failed, timestep too small").

@@ -453,9 +453,23 @@ idd with no operating point at two cold crossings
    Start-only runs of the idd deck (python3 tools/crossings.py idd --start, with the deck that
    signoff sim writes at tt) stopped in their first operating point at ss_cold_hv and ss_bcs_cold
    ("Transient op failed, timestep too small", every node nan after gmin and source stepping
-   failed) and started at the other six crossings. idd runs only at tt in CI. The shunt that
-   starts main and hd3 would add its current to the power-down figure that idd measures, so it is
-   not used there; no fix is built, and the crossing stands in signoff/pending.
+   failed) and started at the other six crossings. In power-down at slow and -40 C the tuning
+   loop's nodes are held only by femtoamperes of leakage, far from the 0 V that Newton starts
+   from. vcm sits at 0.29 V at ss_cold_hv against 0.03 V at tt, b and xs at 0.35 V, the SC top
+   plate at 0.65 V and the Miller OTA's second stage within 60 mV of the supply. A nodeset of
+   every node at its power-down value at tt started both crossings with no shunt, and
+   nodesets of different groups found the same operating point within 0.3 mV. At ss_cold_hv a
+   nodeset of the OTA's ps and n1 alone was enough. At ss_bcs_cold the OTA, the top plate, vcm,
+   b, xs and the replica's main nodes together were not, and the whole tuning loop was needed.
+   The 100 GOhm shunt that starts main and hd3 also starts ss_cold_hv, but it pulls vcm down to
+   0.16 V and would add to the power-down current, so it is not used.
+
+   The deck now includes benches/idd_start.inc, a nodeset of the tuning loop and vcm at their
+   power-down values at ss_bcs_cold, and starts at all eight crossings. At the two cold
+   crossings its operating point lies within 0.21 mV of the one found from the nodeset of every
+   node, and at tt within 0.1 uV of the one before. The full run at tt gave 383.54 uA active
+   (383.52 before), 0.05022 uA in power-down and 0.05075 uA with the clock stopped (both
+   unchanged) and 0.54 ns for ready to fall (0.55 before), with every logic edge in place.
 
 Ladder corner pulled by the common-mode offset
    The first ac run at tt gave 0.91 MHz. The ladder's nodes sat 21 mV above vcm, because the

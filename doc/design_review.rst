@@ -259,8 +259,8 @@ still to come, and where it stands in signoff/pending.
    * - W2
      - At ss, 1.08 V, -40 C with best-case passives the ac bench stopped in its first operating point, and no whole-circuit bench had been run at a crossing.
      - breaks every row at a crossing
-     - Partly done. The ac and noise benches no longer give vc beside vc_int, and then start at every crossing. make crossings runs the ac bench, and crossings.py --start runs the first 50 ns of any bench at the eight crossings. main and hd3 start at all eight with a 100 GOhm shunt and breakpoints round the release, and acquire, wake and hold start there too. idd still stops at ss_cold_hv and ss_bcs_cold, and cannot take the shunt, since it measures the power-down current.
-     - the ac bench at the crossings (doc/crossings.rst) and the starts of the other benches; the ac bench starts and settles at all eight crossings and meets f3db, ripple and stopband at seven, but gives f3db 0.906 MHz at ss_bcs_cold, and idd stops at two cold crossings, both listed in signoff/pending
+     - Partly done. The ac and noise benches no longer give vc beside vc_int, and then start at every crossing. make crossings runs the ac bench, and crossings.py --start runs the first 50 ns of any bench at the eight crossings. main and hd3 start at all eight with a 100 GOhm shunt and breakpoints round the release, and acquire, wake and hold start there too. idd cannot take the shunt, since it measures the power-down current, and starts at all eight from a nodeset of the tuning loop's power-down state (benches/idd_start.inc), which leaves its figures at tt unchanged.
+     - the ac bench at the crossings (doc/crossings.rst) and the starts of the other benches; the ac bench starts and settles at all eight crossings and meets f3db, ripple and stopband at seven, but gives f3db 0.906 MHz at ss_bcs_cold (0.895 MHz with the ladder extracted), listed in signoff/pending with its cause, and idd starts at all eight
    * - W3
      - Ten mismatch samples of the ac deck at tt with a settled 40 us lock gave 0.949 to 1.025 MHz (2.2% sigma), because the replica and the spare cell that centres the string stand alone against the mean of eight ladder units. The replica's own Gm varied 1.63% (triode stack 1.34%) and the spare cell's common-mode offset 2.4 mV, about 1.1% of Gm.
      - breaks f3db_mismatch

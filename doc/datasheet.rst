@@ -123,8 +123,14 @@ their extracted layouts, and every other block as its schematic with estimated w
 
 .. include:: datasheet_values.rst
 
-The third harmonic stays under -40 dBc at every corner, and meets the -50 dBc stretch goal only
-where the table's max says so. The output noise is an estimate from .noise with the clocked
+Two values miss the limits of the specification: f3db at one of the ten mismatch samples
+(0.929 MHz against 0.95 MHz) and the bias start-up at ss_cold (2.20 us against 2 us). The output
+noise misses its 200 uVrms stretch goal at every corner, and HD3 its -50 dBc stretch goal at
+ss_cold, ff_cold and ff_hot. At the crossings of the supply, temperature and passive ranges
+(doc/crossings.rst) f3db falls to 0.895 MHz with slow transistors at 1.08 V and -40 C with
+best-case passives.
+
+The third harmonic stays under -40 dBc at every corner. The output noise is an estimate from .noise with the clocked
 tuning loop at rest, since ngspice has no periodic noise analysis.
 
 Over 100 mismatch samples at tt (``make mismatch-100``, doc/mismatch.rst; extracted gm cell and
@@ -222,26 +228,31 @@ its title.
 
 .. image:: plots/ac_corners.png
 
-AC response after tuning at the five corners (sign-off run in CI, drawn ladder).
+AC response after tuning at the five corners, from the ac bench of the CI job of commit 92590fa
+(transistors, with the gm cell and the ladder core as their extracted layouts).
 
 .. image:: plots/f3db_mismatch.png
 
--3 dB frequency over 100 mismatch samples at tt (``make mismatch-100``).
+-3 dB frequency over 100 mismatch samples at tt, from ``make mismatch-100`` on commit 0acf582
+(transistors, extracted gm cell and ladder core). The red lines are the specification's limits.
 
 .. image:: plots/wake.png
 
-Wake-up after 1 ms of power-down at 105 C and tt: the output with its 500 kHz and 1 MHz tones,
-and vc - vcm, from enable (sign-off run in CI).
+Wake-up after 1 ms of power-down at 105 C and tt at wake_count 63: the output with its 500 kHz
+and 1 MHz tones, and vc - vcm, from enable, from the wake bench of the CI job of commit 92590fa
+(whole circuit on transistors, the sequencer as its RTL).
 
 .. image:: plots/acquire.png
 
-Acquisition from an empty hold at the five corners (sign-off run in CI, the tuning loop with
-the ladder's load on vc).
+Acquisition of vc from an empty hold at the five corners, from the acquire bench of the CI job of
+commit 92590fa (the tuning loop on transistors, with the ladder's 0.64 pF on vc).
 
 .. image:: plots/model_hd3.png
 
-HD3 against input amplitude at 100 and 300 kHz, from the Verilog-A model with its parameters from
-the transistors at tt (``make model-hd3``, doc/model.rst).
+HD3 against input amplitude at 100 and 300 kHz, from the Verilog-A model with its parameters
+taken from the extracted gm cell at tt (``make model-hd3`` on commit 0acf582, doc/model.rst).
+The model's HD3 is 5 dB under the transistors' at tt and far under it at the other corners
+(doc/model.rst), so the curve shows the trend with amplitude, not the level.
 
 Layout
 ------

@@ -145,7 +145,7 @@ still to come, and where it stands in signoff/pending.
      - CI took 64 minutes on 8 cores, and the main run alone 804 s of CPU.
      - misses the CI budget
      - The triode stack went from thirty devices to twelve with the gm bench figures kept, the transients run at reltol 1e-3, main and hd3 stop at 33 us, the wake tones start 2 us before enable so the power-down runs on long steps, and each wake_count runs once.
-     - CI wall and CPU time, printed by .ci/run and kept in the README; still over budget, listed in signoff/pending. The hold and wake decks later started their first lock from a preset locked state (doc/failures.rst, wake and hold runs too slow for CI), which cut a hold run from about 240 s to 84 to 96 s and a wake run from 839 to 951 s to about 630 to 700 s
+     - CI wall and CPU time, printed by .ci/run and kept in the README; still over budget, listed in signoff/pending. The hold and wake decks later started their first lock from a preset locked state (doc/failures.rst, wake and hold runs too slow for CI), which cut a hold run from about 240 s to 84 to 96 s and a wake run from 839 to 951 s to about 630 to 700 s. The CI job of 92590fa took 33.1 min and 185.0 CPU minutes, within the CPU budget and over the wall time, listed in signoff/pending as ci_budget (README, Run time)
    * - V7
      - The vcm buffer is a feedback amplifier with no stability row.
      - risks every row

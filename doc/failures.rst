@@ -987,6 +987,9 @@ CI over its budget
    profile of the main deck at tt (6 us with rusage) found 6440 time points for 6 us, 3.9 Newton
    iterations each, and 91 of its 106 s in the devices' load, so a run's time follows its
    simulated time and its transistor count, and the clock's edges set the time step.
+   The CI job of 92590fa then took 33.1 min and 185.0 CPU minutes, the hold runs 103 to 109 s.
+   The wall time is still over 30 min, because the wake run at wake_count 8 (813 s) is queued
+   after the runs of every locked row and starts 18.5 min into the sign-off.
 
 Trapezoidal integration moved the lock
    Trapezoidal integration ran the ac bench's lock about 1.5 times as fast as gear, but the

@@ -213,4 +213,6 @@ In the CI job of cf9d5e1 (fitted start, extracted gm cell) main's residual is 0.
 not recovered by 26 us. The runs and three attempts that did not remove it are in the design
 failures ("Lock still drifting at ss_hot at the end of main and hd3"), and the miss stands in
 signoff/pending. hd3 shared it while it ran the whole circuit from enable (0.318 % at ss_hot in
-the same job); it now reads its tone at a settled lock.
+the same job); it now reads its tone at a settled lock. In the CI job of 92590fa, with the ladder core
+extracted, main's residual is 0.005, 0.320, 0.009, 0.027 and 0.039 % at tt, ss_hot, ss_cold,
+ff_cold and ff_hot, and hd3's lock residual 0.025, 0.034, 0.020, 0.002 and 0.040 %.

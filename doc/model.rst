@@ -249,7 +249,8 @@ HD3 against amplitude
 ``make model-hd3`` runs the model bench at the five corners into build/signoff/model_hd3, then
 tools/model_hd3.py with each corner's parameters: ten model instances at vc_nominal in one
 transient of 30 us, driven with 50 to 400 mVpp differential at 100 and 300 kHz, and HD3 from the
-last 20 us of each output. The whole target took 28 s. The model's distortion comes from k3
+last 20 us of each output. The table is from a run of the target on commit 0acf582, with the
+extracted gm cell. The model's distortion comes from k3
 alone, which is the input stage's static transfer with the outputs held at vcm.
 
 .. list-table::
@@ -324,9 +325,9 @@ alone, which is the input stage's static transfer with the outputs held at vcm.
 
 All figures are in dBc. HD3 grows by 12 dB for each doubling of the amplitude, as a cubic term
 must, and is about 11 dB higher at 300 kHz, where the inner nodes swing more than the input. At
-200 mVpp and 100 kHz the hd3 row's whole-circuit runs give -65.0 (tt), -57.6 (ss_hot), -45.1
-(ss_cold), -47.7 (ff_cold) and -46.4 dBc (ff_hot). The model agrees within about 3 dB at tt and
-is 7 to 35 dB too optimistic at the other corners, so you should not use its HD3 for the
+200 mVpp and 100 kHz the hd3 row's runs on the transistors give -66.1 (tt), -57.5 (ss_hot), -44.7
+(ss_cold), -47.8 (ff_cold) and -46.7 dBc (ff_hot) in the CI job of 92590fa. The model is 5 dB
+too optimistic at tt and 8 to 34 dB at the other corners, so you should not use its HD3 for the
 distortion budget away from tt. The larger distortion of the transistors there comes from
 something the static input sweep does not see, and it has not been isolated.
 

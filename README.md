@@ -42,96 +42,103 @@ make test    # build from source, the Python tests, then signoff run on each con
 ## Results
 
 The table below is from one `signoff run signoff/zamtune.toml` in the CI job on a clean clone
-of commit cf9d5e1 on 8 cores, which ended SIGNOFF OPEN, and was written by
-`tools/results_table.py` from that run's values.csv. The gm cell is simulated as its extracted
-layout in every bench (the eight ladder units, the replica and the spare cell that centres the
-reference string), and every other block as its schematic, which is why signoff calls these
-values "on the schematic". Corners are the locked ones: tt (1.2 V, 27 C), and ss and ff at 1.08
-and 1.32 V, -40 and 105 C, with the passives' worst and best cases. model_agreement comes from
-the Verilog-A model against the transistor ladder at the same corner, logic_bench and
-logic_reset from Icarus, and slack_slow, slack_fast and route_violations from the sequencer's run
-through the stock flow, all in the same job. Every tuned figure is read from a lock whose
-residual a row judges (ac_lock_residual, noise_lock_residual, main_lock_residual,
-hd3_lock_residual). The gm cell alone passes `signoff run signoff/gm_cell.toml` (DRC, LVS,
-extraction and gm_rout on the extracted cell), SIGNOFF PASS in the same job.
+of commit 92590fa on 8 cores, which ended SIGNOFF OPEN, and was written by
+`tools/results_table.py` from that run's values.csv. The ladder core is simulated as its drawn
+and extracted layout (its eight gm cells with it), the replica and the spare cell that centres
+the reference string as the gm cell's extracted layout, and every other block as its schematic,
+which is why signoff calls these values "on the schematic". Corners are the locked ones: tt
+(1.2 V, 27 C), and ss and ff at 1.08 and 1.32 V, -40 and 105 C, with the passives' worst and
+best cases. model_agreement and model_corner come from the Verilog-A model, the first against
+the transistor ladder at the same corner, logic_bench and logic_reset from Icarus, and
+slack_slow, slack_fast and route_violations from the sequencer's run through the stock flow, all
+in the same job. Every tuned figure is read from a lock whose residual a row judges
+(ac_lock_residual, noise_lock_residual, main_lock_residual, hd3_lock_residual). The gm cell alone
+passes `signoff run signoff/gm_cell.toml` (DRC, LVS, extraction and gm_rout on the extracted
+cell) and the ladder core `signoff run signoff/ladder.toml` (DRC, LVS, extraction, DC gain and
+f3db on the extracted ladder), each SIGNOFF PASS in the same job. Rows that miss stand in
+signoff/pending with their cause.
 
 | Row | Limit | Values by corner | Status |
 |---|---|---|---|
-| f3db | 0.95 to 1.05 MHz | tt 0.9861, ss_hot 1.035, ss_cold 0.9805, ff_cold 0.9743, ff_hot 0.9843 | met |
-| f3db_mismatch | 0.95 to 1.05 MHz | 10 samples at tt: 0.9586 to 1.023 | met |
-| ripple | at most 1 dB | tt 0.4927, ss_hot 0.6842, ss_cold 0.4978, ff_cold 0.5953, ff_hot 0.5589 | met |
-| stopband | at least 26 dB | tt 40.19, ss_hot 39.86, ss_cold 40.09, ff_cold 40.4, ff_hot 40.44 | met |
-| stopband_mismatch | at least 26 dB | 10 samples at tt: 39.68 to 40.42 | met |
-| hd3 | at most -40 dBc | tt -64.82, ss_hot -56.09, ss_cold -44.34, ff_cold -48.42, ff_hot -46.7 | met |
-| hd3_stretch | at most -50 dBc | tt -64.82, ss_hot -56.09, ss_cold -44.34, ff_cold -48.42, ff_hot -46.7 | stretch, not met (3 of 5 outside) |
-| noise_stretch | at most 200 uVrms | tt 286.5, ss_hot 263.2, ss_cold 238.4, ff_cold 309.8, ff_hot 333.1 | stretch, not met (5 of 5 outside) |
-| wake | at most 0.5 dB | tt 0.00596, ss_hot 0.004437, ff_hot 0.006058 | met |
+| f3db | 0.95 to 1.05 MHz | tt 0.9801, ss_hot 1.031, ss_cold 0.976, ff_cold 0.9663, ff_hot 0.9746 | met |
+| f3db_mismatch | 0.95 to 1.05 MHz | 10 samples at tt: 0.9291 to 1.026 | pending (1 of 10 outside) |
+| ripple | at most 1 dB | tt 0.4718, ss_hot 0.662, ss_cold 0.5048, ff_cold 0.4973, ff_hot 0.532 | met |
+| stopband | at least 26 dB | tt 39.96, ss_hot 39.62, ss_cold 39.86, ff_cold 40.21, ff_hot 40.23 | met |
+| stopband_mismatch | at least 26 dB | 10 samples at tt: 39.79 to 40.28 | met |
+| hd3 | at most -40 dBc | tt -66.06, ss_hot -57.5, ss_cold -44.72, ff_cold -47.77, ff_hot -46.72 | met |
+| hd3_stretch | at most -50 dBc | tt -66.06, ss_hot -57.5, ss_cold -44.72, ff_cold -47.77, ff_hot -46.72 | stretch, not met (3 of 5 outside) |
+| noise_stretch | at most 200 uVrms | tt 286.4, ss_hot 263.5, ss_cold 238.7, ff_cold 309.4, ff_hot 332.9 | stretch, not met (5 of 5 outside) |
+| wake | at most 0.5 dB | tt 0.005318, ss_hot 0.004706, ff_hot 0.005847 | met |
 | acquire | at most 1 % | tt 0.001984, ss_hot 0.003516, ss_cold 0.004383, ff_cold 0.0003139, ff_hot 0.008029 | met |
 | idd_active | at most 400 uA | tt 383.5 | met |
-| idd_powerdown | at most 0.5 uA | tt 0.04992 | met |
-| main_pass_tt | -1 to 1 dB | tt -0.2949 | met |
-| main_reject_tt | at least 26 dB | tt 42.61 | met |
-| main_pass | -1 to 1 dB | tt -0.2949, ss_hot -0.2108, ss_cold 0.0678, ff_cold -0.539, ff_hot -0.7046 | met |
-| main_reject | at least 26 dB | tt 42.61, ss_hot 42.67, ss_cold 42.31, ff_cold 43.45, ff_hot 42.97 | met |
+| idd_powerdown | at most 0.5 uA | tt 0.05022 | met |
+| main_pass_tt | -1 to 1 dB | tt -0.2902 | met |
+| main_reject_tt | at least 26 dB | tt 42.13 | met |
+| main_pass | -1 to 1 dB | tt -0.2902, ss_hot -0.2057, ss_cold 0.073, ff_cold -0.5348, ff_hot -0.7 | met |
+| main_reject | at least 26 dB | tt 42.13, ss_hot 42.13, ss_cold 41.89, ff_cold 42.93, ff_hot 42.44 | met |
 | cmfb_stability | at least 55 deg | tt 66.64, ss_hot 71.76, ss_cold 63.78, ff_cold 61.62, ff_hot 76.1 | met |
 | integrator_stability | at least 55 deg | tt 67.29, ss_hot 71.68, ss_cold 78.38, ff_cold 64.22, ff_hot 62.6 | met |
 | startup | at most 2 us | tt 1.042, ss_hot 1.037, ss_cold 0.762, ff_cold 1.052, ff_hot 1.097 | met |
-| model_agreement | at most 3 % | tt 0.0125, ss_hot 0.0495, ss_cold 0.2603, ff_cold 0.1034, ff_hot 1.096 | met |
+| model_agreement | at most 3 % | tt 0.01258, ss_hot 0.05177, ss_cold 0.2695, ff_cold 0.1116, ff_hot 1.196 | met |
 | logic_bench | at most 0 | tt 0 | met |
 | logic_reset | at most 0 | tt 0 | met |
 | slack_slow | at least 0 ns | tt 0.3887 | met |
 | slack_fast | at least 0 ns | tt 0.1356 | met |
 | route_violations | at most 0 | tt 0 | met |
+| wake_corner_count8 | at most 1.5 % | tt 1.491 | met |
+| wake_step_count8 | at most 5 mV | tt 4.63 | met |
 | gm_rout | at least 150 | tt 328.8, ss_hot 203.7, ss_cold 362.2, ff_cold 421.6, ff_hot 176.6 | met |
 | gm_at_vcm | at most 8.75 uS | tt 6.002, ss_hot 5.346, ss_cold 6.048, ff_cold 6.772, ff_hot 5.959 | met |
 | replica_offset | at most 12.5 nA | tt 0.1319, ss_hot 1.162, ss_cold 1.171, ff_cold 0.5173, ff_hot 1.294 | met |
-| main_corner | -4.25 to -1.67 dB | tt -3.324, ss_hot -2.084, ss_cold -3.483, ff_cold -3.381, ff_hot -3.576 | met |
+| main_corner | -4.25 to -1.67 dB | tt -3.504, ss_hot -2.194, ss_cold -3.592, ff_cold -3.633, ff_hot -3.834 | met |
 | main_ready | 3 to 3.75 us | tt 3.263, ss_hot 3.264, ss_cold 3.264, ff_cold 3.263, ff_hot 3.263 | met |
 | main_chop | at least 4 | tt 5, ss_hot 5, ss_cold 5, ff_cold 5, ff_hot 5 | met |
 | hold_droop | at most 5 mV | tt 0.2834, ss_hot 0.5339, ff_hot 3.146 | met |
-| wake_corner | at most 1.5 % | tt 0.4281, ss_hot 0.5334, ff_hot 0.1597 | met |
-| wake_corner_count8 | at most 1.5 % | tt 1.442, ss_hot 1.183, ff_hot 1.395 | met |
-| wake_step | at most 5 mV | tt 1.837, ss_hot 1.727, ff_hot 3.067 | met |
-| wake_step_count8 | at most 5 mV | tt 4.542, ss_hot 5.746, ff_hot 4.007 | pending (1 of 3 outside) |
-| idd_powerdown_stopped | at most 0.5 uA | tt 0.05044 | met |
+| wake_corner | at most 1.5 % | tt 0.4043, ss_hot 0.5329, ff_hot 0.1855 | met |
+| wake_step | at most 5 mV | tt 1.835, ss_hot 1.729, ff_hot 3.099 | met |
+| idd_powerdown_stopped | at most 0.5 uA | tt 0.05075 | met |
 | bias_startup | at most 2 us | tt 1.862, ss_hot 1.904, ss_cold 2.203, ff_cold 1.735, ff_hot 1.354 | pending (1 of 5 outside) |
 | vcm_buffer_stability | at least 55 deg | tt 70.59, ss_hot 74.54, ss_cold 68.15, ff_cold 66.97, ff_hot 72.76 | met |
-| ac_lock_residual | at most 0.1 % | tt 0.05647, ss_hot 0.02298, ss_cold 0.01212, ff_cold 0.03645, ff_hot 0.0309 | met |
-| ac_lock_residual_mismatch | at most 0.1 % | 10 samples at tt: 0.008738 to 0.06778 | met |
-| noise_lock_residual | at most 0.1 % | tt 0.05647, ss_hot 0.02298, ss_cold 0.01212, ff_cold 0.03645, ff_hot 0.0309 | met |
-| main_lock_residual | at most 0.1 % | tt 0.01717, ss_hot 0.3109, ss_cold 0.005555, ff_cold 0.01122, ff_hot 0.04213 | pending (1 of 5 outside) |
-| hd3_lock_residual | at most 0.1 % | tt 0.02781, ss_hot 0.318, ss_cold 0.002943, ff_cold 0.008902, ff_hot 0.05647 | pending (1 of 5 outside) |
-| idd_ready_low | at most 1000 ns | tt 0.55 | met |
+| ac_lock_residual | at most 0.1 % | tt 0.02454, ss_hot 0.03441, ss_cold 0.01997, ff_cold 0.001541, ff_hot 0.0396 | met |
+| ac_lock_residual_mismatch | at most 0.1 % | 10 samples at tt: 0.01931 to 0.06673 | met |
+| noise_lock_residual | at most 0.1 % | tt 0.02454, ss_hot 0.03441, ss_cold 0.01997, ff_cold 0.001541, ff_hot 0.0396 | met |
+| main_lock_residual | at most 0.1 % | tt 0.005291, ss_hot 0.3203, ss_cold 0.008974, ff_cold 0.02679, ff_hot 0.03904 | pending (1 of 5 outside) |
+| hd3_lock_residual | at most 0.1 % | tt 0.02454, ss_hot 0.03441, ss_cold 0.01997, ff_cold 0.001541, ff_hot 0.0396 | met |
+| idd_ready_low | at most 1000 ns | tt 0.54 | met |
+| model_corner | 0.95 to 1.05 MHz | tt 1.001 | met |
 
-Every row marked pending stands in signoff/pending with its reason and its best figure, and
-so does the drawn ladder. The crossings of the supply, temperature and passive ranges are in
-doc/crossings.rst, the lock and its residual in doc/lock.rst, and the hold phase sweep in
-doc/hold_phases.rst.
+Every row marked pending stands in signoff/pending with its reason and its best figure. The
+crossings of the supply, temperature and passive ranges are in doc/crossings.rst, the lock and
+its residual in doc/lock.rst, the hold phase sweep in doc/hold_phases.rst, the 100-sample
+mismatch run in doc/mismatch.rst, wake_count 8 at the three hot corners in doc/wake_count8.rst,
+and the datasheet in doc/datasheet.rst.
 
 ## Run time
 
-The CI job took 57.8 minutes of wall time on 8 cores and 318.9 CPU minutes summed over every
-process it ran, against an aim of 30 minutes and 200 CPU minutes, so a 2-core machine would not
-finish it within CI's 120 minutes. The budget stands in signoff/pending. The table gives the
-time from each run's deck to the end of its log in that job, which with one thread a run and
-no more runs than cores is close to its CPU time. The transients run with gear at reltol 1e-3,
-and the decks with the XSPICE sequencer set xtrtol = 3 (idd runs at trtol 1).
+The CI job of 92590fa took 33.1 minutes of wall time on 8 cores and 185.0 CPU minutes summed
+over every process it ran, against an aim of 30 minutes and 200 CPU minutes, so a 2-core
+machine would need about 95 minutes by that CPU time, within CI's 120. The wall time stands in
+signoff/pending. The table gives the time from each run's deck to the end of its log in that
+job, which with one thread a run and no more runs than cores is close to its CPU time. The
+transients run with gear at reltol 1e-3, and the decks with the XSPICE sequencer set xtrtol = 3
+(idd runs at trtol 1).
 
 | Bench | Runs | Time of one run (s) | Sum (min) |
 |---|---|---|---|
-| ac (locked in chop-period steps until settled, then AC) | 15 | 220 to 461 | 86.6 |
-| wake (about 8 us locked, 1 ms of power-down, 30 us after enable) | 6 | 759 to 871 | 81.0 |
-| hd3 (26 us) | 5 | 396 to 469 | 37.3 |
-| main (26 us) | 5 | 362 to 437 | 32.9 |
-| acquire (88 us of the tuning loop) | 5 | 287 to 387 | 29.5 |
-| noise (locked as ac, then .noise) | 5 | 181 to 257 | 18.0 |
-| idd (20 us) | 1 | 728 | 12.1 |
-| hold (about 8 us locked of the tuning loop, 1 ms of power-down) | 3 | 91 to 100 | 4.8 |
-| bias_startup, integrator, vcm_buffer, startup, cmfb, gm, replica | 5 each | 1 to 14 | 2.7 |
-| total | | | 304.9 |
+| wake (about 10 us locked, 1 ms of power-down, 30 us after enable) | 4 | 807 to 981 | 57.6 |
+| main (26 us) | 5 | 380 to 480 | 35.1 |
+| acquire (88 us of the tuning loop) | 5 | 307 to 389 | 30.3 |
+| ac (locked in chop-period steps until settled, then AC) | 15 | 60 to 103 | 21.7 |
+| idd (20 us) | 1 | 797 | 13.3 |
+| hd3 (locked as ac, then 20 us of the ladder) | 5 | 95 to 113 | 8.7 |
+| noise (locked as ac, then .noise) | 5 | 72 to 81 | 6.4 |
+| hold (about 10 us locked, 1 ms of power-down, 4 us after enable) | 3 | 103 to 109 | 5.3 |
+| bias_startup, integrator, vcm_buffer, startup, cmfb, gm, replica, model | 5 each | 1 to 16 | 3.4 |
+| total | | | 181.8 |
 
-The planted faults add five ac runs (ladder_cl_oversized) and short integrator and logic runs,
-617 s of the job's wall time.
+The wake run at wake_count 8 is queued after every run of the locked rows, starts 18.5 minutes
+into the sign-off and ends the job, 13.5 minutes later. The planted faults of signoff/zamtune.toml
+took 20 s of the job.
 
 ## How it works
 

@@ -93,7 +93,8 @@ Start 100 mV off
 
 ``make lock-check`` starts the ac bench 100 mV of charge above and below the fitted start at tt
 and ss_cold (``--at lock_offset=0,0.1,-0.1``), and ``tools/lock_check.py`` requires f3db within
-0.2 % of its value from the fitted start. All runs use the extracted gm cell.
+0.2 % of its value from the fitted start. The table is from a run of the target on commit
+6706a73, with the gm cell and the ladder core as their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -107,46 +108,43 @@ and ss_cold (``--at lock_offset=0,0.1,-0.1``), and ``tools/lock_check.py`` requi
    * - tt
      - 0
      - 4
-     - 0.062
-     - 0.99201
-     -
+     - 0.025
+     - 0.98011
+     - 
    * - tt
      - +100
-     - 6
-     - 0.045
-     - 0.99339
-     - +0.139
+     - 7
+     - 0.025
+     - 0.98109
+     - +0.100
    * - tt
      - -100
      - 6
-     - 0.011
-     - 0.99267
-     - +0.067
+     - 0.030
+     - 0.98016
+     - +0.006
    * - ss_cold
      - 0
      - 4
-     - 0.025
-     - 0.98578
-     -
+     - 0.020
+     - 0.97597
+     - 
    * - ss_cold
      - +100
      - 8
-     - 0.003
-     - 0.98561
-     - -0.017
+     - 0.038
+     - 0.97629
+     - +0.034
    * - ss_cold
      - -100
      - 8
-     - 0.025
-     - 0.98549
-     - -0.029
+     - 0.001
+     - 0.97639
+     - +0.043
 
-Both corners pass. The runs were made in three parts, the fitted starts by
-``signoff sim signoff/zamtune.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``
-and the offset starts by ``signoff sim signoff/zamtune.toml ac --corner tt --samples 0 --at
-lock_offset=0.1,-0.1`` and the same at ss_cold, and judged together by
-``python3 tools/lock_check.py`` on a folder holding the six runs. ``make lock-check`` makes the
-same six runs in one call.
+Both corners pass. The same check, recorded with commit 09e28ec and the ladder as its schematic, gave
+0.99201 MHz at tt and 0.98578 MHz at ss_cold from the fitted start, with the offset starts
+within +0.139 and -0.029 % of them.
 
 Five corners
 ------------

@@ -275,7 +275,7 @@ still to come, and where it stands in signoff/pending.
      - At the hold release the integrator output stepped by 5.4 mV (wake deck at tt, 105 C, wake_count 63, extracted gm cell, with the summing-node currents and the switch nodes written). The cycle mean of vcm rose 2.7 mV, with x and vc_int following it, and the charge on Cint (vc_int - x) rose 2.6 mV above its held value in the first clock cycle. The hold is taken 27.9 ns and released 26.9 ns after the end of a ph2 packet, so the phase of the release does not explain it. b was tied to vcm through the whole powered hold, and its operating point lies about 40 mV under vcm, because the replica's common-mode loop must supply the current that the second output cannot sink into b. At the release b moved those 40 mV within about 1 us, and the common-mode current that moved it (about 50 fC) went into x as well.
      - breaks wake_step at wake_count 63 and adds to wake_step_count8
      - b is tied to vcm only for about 4 us after the biases start (an RC from act, longer than the shortest hold at every corner), and then settles at its operating point while a longer hold lasts. A tie of 0.55 or 1.1 us let b go before the biases had settled, b wandered 100 mV, and wake_count 8 got worse (doc/failures.rst). The vcm buffer's doubled tail also lowers the step of vcm. The string, which has not settled at a release 2.3 us after enable, still sets the step at wake_count 8.
-     - wake_step and wake_step_count8 at tt, ss_hot and ff_hot. At tt, 105 C: 1.87 mV at wake_count 63 and 4.57 mV at wake_count 8, with wake_corner 0.41 % and wake_corner_count8 1.31 % (copies of the wake deck with the summing-node currents written); built. In the CI job of cf9d5e1 wake_step is met (1.73 to 3.07 mV) and wake_step_count8 misses at ss_hot (5.75 mV, 4.01 and 4.54 mV at ff_hot and tt), listed in signoff/pending with what is known of its cause
+     - wake_step and wake_step_count8 at tt, ss_hot and ff_hot. At tt, 105 C: 1.87 mV at wake_count 63 and 4.57 mV at wake_count 8, with wake_corner 0.41 % and wake_corner_count8 1.31 % (copies of the wake deck with the summing-node currents written); built. In the CI job of cf9d5e1 wake_step is met (1.73 to 3.07 mV) and wake_step_count8 misses at ss_hot (5.75 mV, 4.01 and 4.54 mV at ff_hot and tt), listed in signoff/pending with what is known of its cause. In the CI job of 92590fa wake_step gives 1.73 to 3.10 mV and wake_step_count8 4.63 mV at tt, and make wake-count8 gives 5.77 mV at ss_hot (doc/wake_count8.rst), listed as wake_step_count8_ss_hot
    * - W6
      - A reading of rtl/wake_sequencer.sv during the flow work: en reaches the counter's enable directly (en and the synchroniser's last stage), besides the synchroniser. If en falls within a flip-flop's setup and hold window of a rising clock edge, released can go metastable, and hold, which is the inverse of released, drives the hold switches through the 28 ns delay. It settles within the cycle and the next edge clears it again, but the hold may glitch once.
      - minor, not run

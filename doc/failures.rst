@@ -184,6 +184,24 @@ Gate-level bench with the kit's Verilog models
    after `make flow` it passes the reset test (x_outputs = 0) and the self-checking bench
    (91 checks, failures = 0) in Icarus.
 
+en reaching the sequencer's counter without synchronisation
+   The counter's enable takes en directly beside the two-flop synchroniser, so that the hold is
+   taken on the first rising clock edge after en falls. An en fall within a flip-flop's setup and
+   hold window of that edge can leave released metastable for part of a cycle and glitch the hold
+   once (design review W6). A trial on a branch (sequencer-metastable, b1bee8a) samples en in a
+   register on the falling clock edge, cleared by en_fast like the others, and takes the
+   counter's enable from it. The register has half a period to resolve, and the hold is taken 0.5
+   to 1.5 periods after en falls, 375 ns at most. en_slow's capacitor went from 2 to 2.4 pF, which
+   gave 0.66 us at tt and 0.52 us at the ff_cold_lv crossing in a deck of the RC and its buffer
+   alone (0.55 and 0.44 us before), and an NMOS driven once en and en_slow are both low empties
+   the RC node as soon as en_slow falls. The logic bench and the reset test pass, with the hold
+   expected on the second rising edge when en falls in the clock's low half. At tt the idd deck
+   gave 383.7 uA active, 0.0512 uA in power-down and 0.0515 uA with the clock stopped (0.0502
+   and 0.0508 uA in this tree), and the main deck the same figures as this tree. It is not in
+   this tree, because the flow's constraints time en into the new register at zero budget and
+   need an exception before the flow can be run on it, and the hold-phase sweep and the wake
+   and hold benches' breakpoints then need checking.
+
 Tuning loop and hold
 --------------------
 

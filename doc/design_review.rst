@@ -280,4 +280,4 @@ still to come, and where it stands in signoff/pending.
      - A reading of rtl/wake_sequencer.sv during the flow work: en reaches the counter's enable directly (en and the synchroniser's last stage), besides the synchroniser. If en falls within a flip-flop's setup and hold window of a rising clock edge, released can go metastable, and hold, which is the inverse of released, drives the hold switches through the 28 ns delay. It settles within the cycle and the next edge clears it again, but the hold may glitch once.
      - minor, not run
      - Not changed. Taking the counter's enable from the synchroniser alone delays the hold by two cycles, past the earliest en_fast clear (0.35 us), so en_slow would have to wait longer, which raised the power-down current in an earlier trial (wake_chop_phase).
-     - none yet; listed in signoff/pending as sequencer_en_metastable
+     - none in this tree; a falling-edge sample of en passes the logic bench, idd and main at tt on the branch sequencer-metastable, and waits for an exception in the flow's constraints (doc/failures.rst); listed in signoff/pending as sequencer_en_metastable

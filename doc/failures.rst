@@ -1009,6 +1009,23 @@ CI over its budget
    The wall time is still over 30 min, because the wake run at wake_count 8 (813 s) is queued
    after the runs of every locked row and starts 18.5 min into the sign-off.
 
+Hold bench's stub without the ladder's bias loads
+   The hold bench's stand-in for the ladder loads vc with 0.64 pF and the outputs with 100 kOhm
+   to vcm, but puts none of the eight gm cells' gate loads on vcm, vbn, vbp and vbc. With the
+   drawn ladder in its place (CI job of 736525c) and with the stub (92590fa), the droop at tt
+   is the same (0.283 mV), but the held state lies 1.5 to 1.9 mV apart at every event and the
+   release error differs by 0.35 mV. The stub stays for the CI budget, and the gap stands in
+   signoff/pending.
+
+Model and duty targets stopped by the model_corner row
+   With model_corner on the model bench, ``make model-hd3`` stopped after its signoff sim, which
+   judges every row of the bench at the corners it is given and found the model's corner at the
+   Gm target 0.91 to 1.10 MHz away from tt, where the capacitors move and the bench holds Gm.
+   The two targets now ignore that status and stop only when a run wrote no parameters. The
+   first CI job of this change (2822826) also stopped in the Python tests, which still counted
+   four sources in the duty deck after wake_count 24 was added. The test now counts them from
+   the deck's wake counts.
+
 Trapezoidal integration moved the lock
    Trapezoidal integration ran the ac bench's lock about 1.5 times as fast as gear, but the
    settled vc moved: 0.81753 against 0.81674 V at tt and 0.82941 against 0.82803 V at ff_hot,

@@ -54,10 +54,10 @@ Ports
      - common-mode reference of the filter, about 0.61 to 0.66 V; bias the input source from it
    * - ibias
      - input
-     - 10 uA reference current into the pin, on while en is high
+     - 10 uA reference current into the pin, on while en is high and for 1 us after en falls
    * - clk
      - input
-     - 4 MHz clock; it may stop in power-down
+     - 4 MHz clock; it must run from enable until the first rising edge after en falls, and may stop after that
    * - en
      - input
      - high to run, low for power-down; low at power-on
@@ -146,9 +146,12 @@ Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
 Pull en low to power down. The sequencer takes the hold on the next rising clock edge, and then
-turns every bias off; with the clock stopped, en delayed by about 0.55 us does the same. The
-charge that sets the corner stays on Cint, and drifts by the held charge droop in the table over
-1 ms at 105 C. ready falls with en.
+turns every bias off. Keep the clock running until that edge and ibias on for 1 us after en
+falls, so that the hold is taken on that edge with the biases running. If the clock stops
+before that edge, en delayed by about 0.55 us still takes the hold and turns the biases off, but
+without that edge, or without ibias, the held charge is off its lock, and the corner is off
+after enable until the loop has corrected it. The charge that sets the corner stays on Cint,
+and drifts by the held charge droop in the table over 1 ms at 105 C. ready falls with en.
 
 Raise en with the clock running and ibias on. The biases start in about 2 us, the integrator
 restores its summing node, and the hold is released after max(wake_count, 8) clock cycles. ready

@@ -281,3 +281,8 @@ still to come, and where it stands in signoff/pending.
      - minor, not run
      - Not changed. Taking the counter's enable from the synchroniser alone delays the hold by two cycles, past the earliest en_fast clear (0.35 us), so en_slow would have to wait longer, which raised the power-down current in an earlier trial (wake_chop_phase).
      - none in this tree; a falling-edge sample of en passes the logic bench, idd and main at tt on the branch sequencer-metastable, and waits for an exception in the flow's constraints (doc/failures.rst); listed in signoff/pending as sequencer_en_metastable
+   * - W7
+     - The datasheet let the clock and ibias stop when en fell, so the hold kept a charge off the lock.
+     - breaks wake_corner
+     - The datasheet asks for the clock until the first rising edge after en falls, and ibias for 1 us.
+     - documents only

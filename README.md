@@ -391,7 +391,7 @@ and 65 s of CPU time.
 | outp, outn | output | differential signal, common mode at vcm, load 200 fF per side |
 | vcm | output | common-mode reference for the driver, high impedance |
 | ibias | input | 10 uA reference current sunk by the IP; it must stay on for 1 us after en falls, and may then be switched off |
-| clk | input | 4 MHz clock; it must run from enable, and should run for one period after en falls so that the hold is taken at its fixed phase (without a clock edge the hold is forced about 0.55 us after en falls) |
+| clk | input | 4 MHz clock; it must run from enable until the first rising edge after en falls, so that the hold is taken at its fixed phase (without that edge the hold is forced about 0.55 us after en falls, with the held charge off its lock) |
 | en | input | 1 active, 0 power-down; low at power-on |
 | wc0 to wc5 | input | wake_count, clock cycles from enable to the hold release (8 at least) |
 | ready | output | high once the hold is released and the loop runs, low at once when en falls |
